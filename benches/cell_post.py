@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from turnip.measure import cell, post  # noqa: E402
+
+
+def measure(report, folder, vdd, codes):
+    report.add_run(folder)
+
+    data = cell.read_cell(folder / "cell.txt", vdd)
+    report.add("span_ps", cell.span, data.rise)
+    report.add("max_step_ps", cell.max_step, data.rise, cell.SPAN_WINDOW_PS)
+    report.add("max_step_window_ps", cell.max_step, data.rise, cell.CAL_WINDOW_PS)
+    report.add("supply_ps_per_mv", cell.supply_slope, data, cell.CAL_WINDOW_PS)
+
+    code5 = report.attempt("code5_margin_ps", cell.read_param, codes, "code5")
+    if code5 is not None:
+        report.add("code5_margin_ps", cell.code5_margin, data.rise, code5)
+
+    report.add("fall_shift_ps", cell.fall_shift, data.fall)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Figures of the cell bench from cell.txt")
+    parser.add_argument("--codes", metavar="FILE", type=Path,
+                        default=post.PROJECT_ROOT / "benches" / "codes.inc",
+                        help="SPICE include holding .param code5 (default: benches/codes.inc)")
+    arguments = parser.parse_args()
+    return post.run(measure, arguments.codes)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

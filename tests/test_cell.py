@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+
+from conftest import cell_text
+from turnip.measure import MeasureError
+from turnip.measure import cell
+
+STEPPED = list(range(0, 256, 4)) + [255]
+
+
+def delays(special_steps):
+    """Rising delay against code: 150 ps at code 255 and 1.5 ps a code, but for special_steps.
+
+    special_steps maps code c to the step between codes c and c + 1.
+    """
+    steps = np.full(255, 1.5)
+    for code, step in special_steps.items():
+        steps[code] = step
+    return 150.0 + np.concatenate([np.cumsum(steps[::-1])[::-1], [0.0]])
+
+
+# Step 4.2 ps at the last pair of the 160 ps window or at its first (codes 152 and 153),
+# 8 ps inside the 260 ps window only, 12 ps outside both
+LOW_END = {254: 4.2, 152: 3.1, 100: 8.0, 20: 12.0}
+HIGH_END = {254: 3.1, 152: 4.2, 100: 8.0, 20: 12.0}
+
+
+def sweep_of(rise, slopes=None, fall=None, vdd=1.2):
+    fall = np.full(256, 300.0) if fall is None else fall
+    stepped = {code: rise[code] + 10 * (slopes or {}).get(code, 0.12) for code in STEPPED}
+    return cell.CellSweep(rise=rise, fall=fall, stepped=stepped, vdd=vdd)
+
+
+# SPAN AND STEPS
+
+def test_span():
+    assert cell.span(delays(LOW_END)) == pytest.approx(255 * 1.5 + 2.7 + 1.6 + 6.5 + 10.5)
+
+
+@pytest.mark.parametrize("special", [LOW_END, HIGH_END])
+def test_largest_step_at_either_end_of_the_window(special):
+    rise = delays(special)
+    assert rise[152] <= rise.min() + 160 < rise[151]
+    assert cell.max_step(rise, 160) == pytest.approx(4.2)
+    assert cell.max_step(rise, 260) == pytest.approx(8.0)
+
+
+def test_step_up_in_delay_counts():
+    rise = delays({})
+    rise[200:] += 5.0                       # delay rises by 3.5 ps from code 199 to 200
+    assert cell.max_step(rise, 160) == pytest.approx(3.5)
+
+
+def test_step_needs_two_codes_in_the_window():
+    rise = 150.0 + 200.0 * (np.arange(256) % 2)
+    with pytest.raises(MeasureError):
+        cell.max_step(rise, 160)
+
+
+# SUPPLY SLOPE
+
+@pytest.mark.parametrize("slopes, worst", [
+    ({252: -0.35, 120: 0.30}, 0.35),        # worst negative, at the low-delay end
+    ({252: 0.35, 120: -0.30}, 0.35),        # worst positive
+    ({92: 0.38, 252: -0.2}, 0.38),          # worst at the high-delay end of the window
+    ({92: -0.38, 88: 0.9}, 0.38),           # code 88 lies outside the 260 ps window
+])
+def test_supply_slope(slopes, worst):
+    data = sweep_of(delays(LOW_END), slopes)
+    assert data.rise[92] <= data.rise.min() + 260 < data.rise[88]
+    assert cell.supply_slope(data) == pytest.approx(worst)
+
+
+# CODE5 MARGIN AND FALL SHIFT
+
+def test_code5_margin(cases):
+    code5 = cell.read_param(cases / "cell" / "codes.inc", "code5")
+    assert code5 == 200
+    assert cell.code5_margin(delays(LOW_END), code5) == pytest.approx(55 * 1.5 + 2.7)
+
+
+def test_fall_shift():
+    fall = 310 + 0.02 * np.arange(256)
+    fall[40] = 303.0
+    assert cell.fall_shift(fall) == pytest.approx(12.1)
+
+
+@pytest.mark.parametrize("text", [
+    "* no codes\n",
+    ".param code5 = {code4 + 3}\n",
+    ".param code5 = 256\n",
+    ".param code5 = 40\n.param code5 = 41\n",
+])
+def test_bad_code5_fails(tmp_path, text):
+    path = tmp_path / "codes.inc"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        cell.read_param(path, "code5")
+
+
+# CELL.TXT
+
+def test_read_cell(tmp_path):
+    rise = delays(LOW_END)
+    path = tmp_path / "cell.txt"
+    stepped = {code: rise[code] + 1 for code in STEPPED}
+    path.write_text(cell_text(rise, np.full(256, 300.0), stepped))
+    data = cell.read_cell(path, 1.2)
+    assert data.rise == pytest.approx(rise, abs=1e-4)
+    assert data.stepped[255] == pytest.approx(151.0)
+
+
+def good_rows():
+    rise = delays(LOW_END)
+    stepped = {code: rise[code] + 1 for code in STEPPED}
+    return cell_text(rise, np.full(256, 300.0), stepped).splitlines()
+
+
+def drop(rows, prefix, supply):
+    return [row for row in rows if not row.startswith(f"{prefix} {supply} ")]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: drop(rows, "17", "1.2"), "codes missing at 1.2"),
+    (lambda rows: drop(rows, "252", "1.21"), "stepped codes missing"),
+    (lambda rows: rows + ["17 1.2 400 300"], "twice"),
+    (lambda rows: [row.replace(" 1.21 ", " 1.22 ") for row in rows], "neither"),
+    (lambda rows: rows[:5] + ["5 1.2 failed 300"] + rows[6:], "non-numeric"),
+    (lambda rows: [rows[0].replace(" fall_ps", "")] + [row.rsplit(" ", 1)[0] for row in rows[1:]],
+     "no column 'fall_ps'"),
+    (lambda rows: rows[:1], "no data rows"),
+    (lambda rows: rows[:5] + ["5 1.2 -1 300"] + rows[6:], "negative"),
+])
+def test_garbled_cell_file_fails(tmp_path, edit, message):
+    path = tmp_path / "cell.txt"
+    path.write_text("\n".join(edit(good_rows())) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        cell.read_cell(path, 1.2)
+
+
+def test_cell_file_at_another_supply_fails(tmp_path):
+    path = tmp_path / "cell.txt"
+    path.write_text("\n".join(good_rows()) + "\n")
+    with pytest.raises(MeasureError):
+        cell.read_cell(path, 1.08)

@@ -1,0 +1,3 @@
+from turnip.measure.errors import MeasureError
+
+__all__ = ["MeasureError"]
