@@ -1,0 +1,114 @@
+TURNIP cell bench: one slice over all 256 codes, and every fourth code again 10 mV above the supply
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* PHASE
+* The kit inverter drives the phase pin, so the source is the inverted phase. It
+* rises 20 ps in and falls half a period later.
+vphase_n phase_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 820p 0 860p {vdd})
+xdrive phase phase_n vdd 0 sg13g2_inv_4
+xbuffer phase early vdd 0 phase_buffer
+cw_early early 0 16f              ; wire estimate, 80 um along four slices as in the channel
+
+* Three more cell inputs on the buffer output, as on the early net of the channel
+xload2 early 0 load2_out load2_outb vdd 0 delay_cell
+xload3 early 0 load3_out load3_outb vdd 0 delay_cell
+xload4 early 0 load4_out load4_outb vdd 0 delay_cell
+
+* BIAS
+ibias ibias 0 20u
+rbias ibias 0 10meg
+cbias ibias 0 1p
+xbias ibias vbp vbc vdd 0 bias_mirror
+
+* CODE PINS
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 0
+vcode6 code6 0 0
+vcode7 code7 0 0
+rcode0 code0 b0 1k
+rcode1 code1 b1 1k
+rcode2 code2 b2 1k
+rcode3 code3 b3 1k
+rcode4 code4 b4 1k
+rcode5 code5 b5 1k
+rcode6 code6 b6 1k
+rcode7 code7 b7 1k
+
+* SLICE
+* The sense flop stays in precharge with its clock low, so out and outb see its input
+* gates as they do between hits.
+vclk clk_tie 0 0
+rclk clk_tie clk 1k
+.include $ROOT/circuits/turnip_slice.sp
+xslice early clk vbp vbc b0 b1 b2 b3 b4 b5 b6 b7 therm therm_n vdd 0 turnip_slice
+
+* THERM LOAD
+vreset reset_tie 0 {vdd}
+rreset reset_tie reset_n 1k
+xcapture capture capture_n clk therm reset_n vdd 0 sg13g2_dfrbp_1
+
+.tran 10p 1.25n
+
+.control
+* Every run starts from its own operating point. The direct Newton attempt never
+* converges on this netlist, so it is skipped, and reltol is loosened from the
+* configured 1e-4 to 3e-4, which moves a delay by under 0.3 ps and saves a fifth of
+* the iterations.
+option noopiter reltol=3e-4
+save phase xslice.out
+let vnom = @vdd[dc]
+echo "code vdd rise_ps fall_ps" > cell.txt
+
+* Every code at the corner supply, then every fourth code and 255 one step above it
+foreach pass 0 1
+  let supply = vnom + 0.01 * $pass
+  alter vdd dc = $&supply
+  alter vreset dc = $&supply
+  let half = supply / 2
+  setplot const
+  let code = 0
+  while code < 256
+    let bit_index = 0
+    while bit_index < 8
+      let level = supply * (floor(code / 2^bit_index) - 2 * floor(code / 2^(bit_index + 1)))
+      alter vcode$&bit_index dc = $&level
+      let bit_index = bit_index + 1
+    end
+    run
+
+    let rise = -1
+    let fall = -1
+    meas tran rise trig v(phase) val=$&half rise=1 targ v(xslice.out) val=$&half rise=1 > meas.log
+    meas tran fall trig v(phase) val=$&half fall=1 targ v(xslice.out) val=$&half fall=1 >> meas.log
+    if rise > 0 & fall > 0
+      let rise_ps = rise * 1e12
+      let fall_ps = fall * 1e12
+      echo "$&code $&supply $&rise_ps $&fall_ps" >> cell.txt
+    else
+      echo "$&code $&supply failed failed" >> cell.txt
+    end
+    setplot const
+    destroy all
+
+    if $pass = 0
+      let code = code + 1
+    else
+      if code = 252
+        let code = 255
+      else
+        let code = code + 4
+      end
+    end
+  end
+end
+
+rusage time
+quit
+.endc
+.end
