@@ -5,12 +5,14 @@ TURNIP channel sweep: hand-set codes, hit sliding 5 ps a cycle across the five e
 * Sweep timing. The hit period is 5 ps longer than the phase period, so each hit
 * lands 5 ps later against phase_early than the one before. The first hit sits
 * hit_start after the early phase at its pin and the last one hit_stop after it.
+* hit_duty is the share of the hit period that the hit pin is high.
 .param period = 1.6n
 .param step = 5p
 .param hit_start = 0
 .param hit_stop = 500p
 .param cycles = {floor((hit_stop - hit_start) / step) + 1}
 .param t_first = 3.2n
+.param hit_duty = 0.5
 .param t_stop = {t_first + cycles * (period + step) + 1n}
 
 * SUPPLIES
@@ -27,7 +29,7 @@ xdrive_early phase_early phase_early_n vbench 0 sg13g2_inv_4
 xdrive_late phase_late phase_late_n vbench 0 sg13g2_inv_4
 
 * HIT
-vhit_n hit_n 0 pulse({vdd} 0 {t_first - 800p + hit_start} 40p 40p {(period + step) / 2 - 40p} {period + step})
+vhit_n hit_n 0 pulse({vdd} 0 {t_first - 800p + hit_start} 40p 40p {(period + step) * hit_duty - 40p} {period + step})
 xdrive_hit hit hit_n vbench 0 sg13g2_inv_4
 
 * BIAS
@@ -147,7 +149,7 @@ save time vdd phase_early hit therm0 therm1 therm2 therm3 therm4 vdd#branch
 run
 
 * POWER
-* Whole cycles after the first hit, with every hit in the window
+* Sixty whole phase periods from the first hit, all inside the sweep
 let vsupply = v(vdd)
 let isupply = -vdd#branch
 meas tran supply_avg avg isupply from=3.2n to=99.2n

@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what changed. Figures are from ``signoff sim`` runs of
+the schematic at the corner named.
+
+Delay cell
+----------
+
+Switch below the starving device
+   With the phase switch under the starving NMOS, the large device's channel formed anew on
+   every edge. Its charge, about as large as the ramp charge, pushed the ramp node 130 mV
+   above vdd and pulled the mirror gate down by 40 to 60 mV. The switch now sits above the
+   starving device, whose channel stays formed between edges.
+
+Inverter on the ramp and the supply slope
+   An inverter or NOR gate reading the ramp trips near vdd - |Vtp|. With about 300 ps of
+   unstarved delay at slow_cold this gave a supply slope of -0.8 to -0.9 ps/mV, past the
+   0.4 ps/mV limit. A detector whose trip is set by an NMOS threshold, a wider switch, a
+   96-unit DAC base and a 115 fF ramp capacitor brought slow_cold to -0.377 ps/mV. The
+   positive slope this adds reaches +0.422 ps/mV at the top of the window at fast_hot, so
+   cell_supply is still missed there (first attempt).
+
+Detector load current in the dummy cells
+   A detector pulled up by a fixed current drew about 170 uA through the whole high phase,
+   about 0.3 mW, even in the three dummy cells on the late phase net. The load current is
+   now copied from the cell's own DAC current, so a cell with iin tied low draws none.
+
+Detector jitter
+   The detector's output is a high-impedance node pulled up by a copy of the DAC current,
+   with an edge of about 3.5 V/ns at fast_hot. Its noise over that slew gives 1.66 ps of the
+   path's 1.71 ps at fast_hot, past the 1.5 ps limit (first attempt).
+
+Bias mirror
+-----------
+
+Floating reference
+   The first mirror left ibias and vbp on unconnected nets, and the operating point came out
+   at -6.5 V. The reference branch now closes the loop through the pin.
+
+Sense flip-flop
+---------------
+
+Kickback on the cell edge
+   With the input pair driven straight from the delay cell, the pair's gate-drain coupling
+   moved the cell's crossing by 4 to 9 ps. One input inverter still left 2 ps. Two inverters
+   on each input bring it under 0.3 ps.
+
+Stalled regeneration
+   When the inputs crossed just after the clock edge, the side that led at first was cut off
+   and the latch sat half way (0.6 V and 0.8 V) for over 400 ps. A bridge device between the
+   pair drains, gate tied high, keeps a path to the tail on both sides and equalises the
+   drains during precharge.
+
+NAND SR latch too slow
+   Full rail took 294 ps at slow_cold, over the 250 ps budget, because the falling output
+   passes two NAND stages. A one-stage output latch, with each output pulled up from its own
+   latch node and pulled down from the other side, takes 190 to 216 ps.
+
+Slow precharge
+   Without drain precharge and with 0.8 um precharge devices, precharge took 412 ps at
+   slow_cold, against 640 ps of low time at a 60 % high hit but with little margin for the
+   output latch. 1.2 um devices take 246 ps.
+
+Offset sigma
+   The timing offset sigma is 2.27 ps at slow_cold over 12 mismatch samples, over the
+   2 ps budget (1.35 ps at tt). The kit's mismatch model draws width and length offsets that
+   do not shrink with area, so the spread follows the 67 ps from input pin to decision more
+   than the pair area. A larger latch (2.69 ps), larger input buffers (2.60 ps) and larger
+   drivers (2.90 ps) made it worse. One input inverter gave 1.63 ps but let kickback rise to
+   1.57 ps. Not met yet.
+
+Hit tree
+--------
+
+Slow leaf edges
+   The leaves first had 43 ps edges at slow_cold, against 30 ps, with the five flip-flop
+   clocks as the main load. The flip-flop tail went from 8 um to 3 um, the equal-length
+   branches became a spine (saving about 20 fF, with 0.16 ps of RC skew between leaves) and
+   the driver was resized. The edge is now 28.0 ps.
