@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 SIM_DIR = build/signoff/turnip.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all sweep cell jitter blocks bias-settle test signoff pending check clean
+.PHONY: all sweep sweep-duty cell jitter blocks bias-settle test signoff pending check clean
 
 all: sweep
 
@@ -18,6 +18,10 @@ sweep:
 	SIGNOFF_DIR=$(call SIM_DIR,sweep) SIGNOFF_CORNER=$(CORNER) \
 	  $(PYTHON) benches/sweep_post.py --edges --plot build/sweep_codes_$(CORNER).png
 	@echo "plot: build/sweep_codes_$(CORNER).png"
+
+# Hit high for 40 and 60 % of its period, at slow_cold
+sweep-duty:
+	$(SIGNOFF) sim $(CONFIG) sweep --corner slow_cold --at hit_duty=0.4,0.6
 
 cell jitter:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)

@@ -6,13 +6,16 @@
 * edges. Below it, the channel formed anew on every edge and its charge, about as large
 * as the ramp charge, kicked the ramp node 130 mV above vdd.
 xdiode iin iin vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 10 um2 for 1.4 % gain matching, gm/I near 10 at 50 uA
-xstarve starve_drain iin vss vss sg13_lv_nmos w=30u l=1u ng=6 ; three diodes wide, ramp current is 3 times the DAC current
+xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; one and a half diodes wide, ramp current is 1.5 times the DAC current
 xcap_mirror iin vss cap_cmim w=26u l=26u ; about 1 pF, holds the gate against the channel charge of xstarve and filters DAC noise
 
 * STARVED STAGE
+* The mirror gain is only 1.5 so that the ramp capacitor, whose C V^2 f charge is the
+* largest part of the cell's power, can stay small. The starved stage still adds only
+* about 0.45 ps rms.
 xpullup ramp in vdd vdd sg13_lv_pmos w=1u l=0.13u ; recharges the ramp node inside the low half period, small input load
-xswitch ramp in starve_drain vss sg13_lv_nmos w=8u l=0.13u ng=4 ; keeps xstarve saturated down to the trip at slow_cold
-xcap_ramp ramp vss cap_cmim w=8.7u l=8.7u ; about 115 fF, a ramp of about 550 ps at code 0 and 150 ps at code 255
+xswitch ramp in starve_drain vss sg13_lv_nmos w=6u l=0.13u ng=3 ; low drop at slow_cold, narrower moves the top-code supply slope there past -0.35 ps/mV
+xcap_ramp ramp vss cap_cmim w=5.7u l=5.7u ; about 48 fF, the ramp reaches the trip about 600 ps after a code-0 edge
 
 * DETECTOR
 * out is pulled up by a copy of the DAC current and held low by xdet_ramp until the
@@ -22,15 +25,21 @@ xcap_ramp ramp vss cap_cmim w=8.7u l=8.7u ; about 115 fF, a ramp of about 550 ps
 * is taken from iin, so a load cell with iin tied low draws no current.
 xinv_p in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u ; only drives the enable and reset gates
 xinv_n in_n in vss vss sg13_lv_nmos w=1u l=0.2u ; 0.2 um for its lower threshold at slow_cold
-xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=1u ; one eighth of xdiode, 6 to 22 uA
+xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=2u ; one sixteenth of xdiode, 3 to 11 uA of static current
 xbias_p load_bias load_bias vdd vdd sg13_lv_pmos w=1u l=0.5u ; diode for the load copy, long for low CLM
-xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; eight times xbias_p, load current equal to the DAC current
+xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; sixteen times xbias_p, load current equal to the DAC current
+
+* The lift adds pull-up current once the ramp is below vdd - |Vtp|. At fast_hot that
+* is well above the NMOS trip, so the trip follows vdd in part and the worst supply
+* slope there is 0.29 ps/mV instead of 0.42. At slow_cold it barely conducts before the
+* trip, where the slope is already low.
+xdet_lift det_src ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets the fast_hot supply slope, then holds out at the rail once the ramp is low
 xdet_en out in_n det_src vdd sg13_lv_pmos w=4u l=0.13u ; load on only while the phase is high
 xdet_ramp out ramp vss vss sg13_lv_nmos w=3u l=0.2u ; wide against the load copy, so the trip sits just above the threshold
 xdet_reset out in_n vss vss sg13_lv_nmos w=1u l=0.2u ; clears out on the falling phase, independent of the ramp
 
-* KEEPER
-xkeep out outb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; takes out to the rail at low codes, where the load copy is weak
+* There is no keeper on out. Its positive feedback at the trip made the .noise estimate
+* of the detector grow to 13 ps at fast_hot, and the lift already holds out at the rail.
 
 * COMPLEMENT
 xoutb_p outb out vdd vdd sg13_lv_pmos w=2u l=0.13u ; complement for the flip-flop
