@@ -17,19 +17,50 @@ Inverter on the ramp and the supply slope
    An inverter or NOR gate reading the ramp trips near vdd - |Vtp|. With about 300 ps of
    unstarved delay at slow_cold this gave a supply slope of -0.8 to -0.9 ps/mV, past the
    0.4 ps/mV limit. A detector whose trip is set by an NMOS threshold, a wider switch, a
-   96-unit DAC base and a 115 fF ramp capacitor brought slow_cold to -0.377 ps/mV. The
-   positive slope this adds reaches +0.422 ps/mV at the top of the window at fast_hot, so
-   cell_supply is still missed there (first attempt).
+   96-unit DAC base and a 115 fF ramp capacitor brought slow_cold to -0.377 ps/mV, but the
+   positive slope this adds reached +0.422 ps/mV at the top of the window at fast_hot. A small
+   PMOS beside the detector's load, gated by the ramp, conducts well above the NMOS trip at
+   fast_hot only, so the trip there partly follows vdd. The slope is now 0.28 to 0.30 ps/mV
+   at the three corners.
 
 Detector load current in the dummy cells
    A detector pulled up by a fixed current drew about 170 uA through the whole high phase,
    about 0.3 mW, even in the three dummy cells on the late phase net. The load current is
    now copied from the cell's own DAC current, so a cell with iin tied low draws none.
 
-Detector jitter
-   The detector's output is a high-impedance node pulled up by a copy of the DAC current,
-   with an edge of about 3.5 V/ns at fast_hot. Its noise over that slew gives 1.66 ps of the
-   path's 1.71 ps at fast_hot, past the 1.5 ps limit (first attempt).
+Keeper on the detector output
+   With a keeper on out, the jitter bench held the detector at its trip inside a positive
+   feedback loop, and the detector's figure grew as the code fell (13.7 ps at fast_hot with
+   code4 at 48). The first cut's detector figures of 1.4 to 1.7 ps were inflated the same way.
+   The lift device holds out at the rail after the trip, so the keeper was removed. The
+   detector then gives about 0.6 to 0.9 ps at every code.
+
+Split detector
+   A detector on a small internal node followed by two inverters was tried twice, to sharpen
+   out. At slow_cold the internal node rose over about 0.3 V of the ramp and the inverters
+   were slow and supply sensitive, so the slope reached -0.67 and then -0.59 ps/mV. It was
+   dropped.
+
+Mirror gain and switch width
+   A mirror gain of 2 with a 4 um switch gave -0.396 ps/mV at slow_cold, because the switch
+   drops too much at low supply. The cell now uses a gain of 1.5 with a 6 um switch and a
+   48 fF ramp capacitor, below the plan's gain of 2 to 4, to cut the ramp's charging power.
+   The starved stage still adds only 0.43 to 0.48 ps of jitter.
+
+Delay cell power
+   A cell draws 140 uW at code 108 at tt (five cells about 0.70 mW), over the plan's 0.45 mW
+   for five. The ramp recharge takes 50 uA of its 116 uA and the detector load 35 uA. Three
+   passes cut it from 174 uW. The channel total is judged by the power row.
+
+Cell bench against the running channel
+   The cell bench times one edge from the operating point, and the hand-set codes were first
+   chosen from it (50.4, 100.2 and 150.2 ps above cell 1 at tt). In the channel the starving
+   mirror's gate is kicked on every cycle and settles over about 4 ns to a lower level, so
+   cells at low codes run later: the edges drifted over seven cycles from 50.7, 100.8 and
+   150.8 ps to 55.4, 110.4 and 166.6 ps above cell 1 (tt, a six-cycle channel run). The
+   flip-flops add to this, because a cell at a lower code gives a slower output edge. The
+   sweep then read bins of 60, 60, 60 and 20 ps at tt. The hand-set codes were moved for the
+   running channel (see the datasheet), and the cell bench is still to be made periodic.
 
 Bias mirror
 -----------
