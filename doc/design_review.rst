@@ -53,7 +53,8 @@ listed in ``signoff/pending``.
      - serious
      - therm registered on the falling edge of hit_clk, then once more. Hit high for at least
        40 % of its period. The flow constrains therm against the falling edge.
-     - sweep therm_delay_ps at every corner; flow_setup and flow_hold (later)
+     - sweep therm_delay_ps at every corner, which shows hits near an edge settling after
+       the hit falls (open, in ``signoff/pending``); flow_setup and flow_hold (later)
    * - 6
      - vbp carries tens of picofarads and settles in microseconds. A late bias flips an
        early MSB decision that the search cannot undo.
@@ -112,5 +113,6 @@ listed in ``signoff/pending``.
        half-cycle therm path, while the flow assumes 800 ps.
      - moderate
      - Hit high time 40 to 60 % of its period. Half-cycle paths timed at both limits.
-     - sense flop precharge at 640 ps low time in the flop bench; channel at both duty
-       limits at slow_cold and flow timing (later)
+     - flop bench precharge with 640 ps of low time; ``make sweep-duty`` runs the channel at
+       both limits at slow_cold (codes correct at both, therm settling open); half-cycle
+       timing in the flow (later)

@@ -101,6 +101,13 @@ Offset sigma
    drivers (2.90 ps) made it worse. One input inverter gave 1.63 ps but let kickback rise to
    1.57 ps. Not met yet.
 
+Slow decision near an edge
+   In the channel sweep, a hit arriving a few picoseconds before a sub-phase edge left a
+   therm bit changing 849 ps after the hit pin at tt and 1155 ps at slow_cold, after the hit
+   had fallen (988 ps at slow_cold with the hit high for 40 % of its period). The inputs
+   cross while the latch evaluates, and the drain bridge lets it resolve late instead of
+   stalling. A falling-edge capture can then read an unsettled bit. Not fixed yet.
+
 Hit tree
 --------
 
@@ -109,3 +116,14 @@ Slow leaf edges
    clocks as the main load. The flip-flop tail went from 8 um to 3 um, the equal-length
    branches became a spine (saving about 20 fF, with 0.16 ps of RC skew between leaves) and
    the driver was resized. The edge is now 28.0 ps.
+
+Channel
+-------
+
+Power over the limit
+   The channel draws 2.26 mW at tt with a hit every cycle (2.29 mW with the codes moved for
+   the running channel), over the 2 mW limit. Five times one cell's current in the slice
+   bench puts the delay cells at about 0.70 mW, and the DAC currents at these codes put the
+   mirror with five DACs at about 0.62 mW. The phase buffers, hit tree and flip-flops take
+   the rest. A lower DAC unit current with a smaller ramp capacitor is the next
+   step. Not met yet.

@@ -4,7 +4,7 @@ Run cost
 The benches were sized from the CPU time of one channel cycle. Every bench prints its own
 ``cpu_s`` (ngspice's analysis time) and ``devices`` (kit device instances after flattening,
 standard cells included). The figures below are from ``signoff run signoff/turnip.toml`` at
-commit RUN1_COMMIT on the 8-core development machine, one ngspice thread a run.
+commit d59e4f2 on the 8-core development machine, one ngspice thread a run.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ code. Nodesets, a larger gmin step factor, source stepping and one long transien
 code pins were tried and did not help (the mirror gate needs about 6 ns to settle after a code
 change). The planted fault reruns the cell bench at three corners.
 
-A whole ``signoff run`` took RUN1_WALL minutes of wall time, faults included. CI adds about a
+A whole ``signoff run`` took 25 (989 s for the benches and 517 s for the planted fault) minutes of wall time, faults included. CI adds about a
 minute to install the Python packages, and the tests take under 10 s.
 
 Longer runs are make targets outside CI:

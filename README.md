@@ -23,7 +23,24 @@ at every corner.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/turnip.toml` at commit 5edfe1d. Every figure is from the
+schematic with estimated wire loads; nothing is drawn or extracted yet. The worst corner is
+given where a row holds at every corner.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Monotone thermometer codes, all levels seen, typical (function_typical) | 0 errors | 0 | tt | met, schematic |
+| The same at every corner (function) | 0 errors | 0 | all three | met, schematic |
+| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.29 mW | tt | missed, schematic (pending) |
+| Delay-cell span above its minimum (cell_span) | at least 160 ps | 364 ps | slow_cold | met, schematic |
+| Largest code step within that span (cell_step) | at most 6 ps | 2.01 ps | slow_cold | met, schematic |
+| Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.299 ps/mV | slow_cold | met, schematic |
+| Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 0.99 ps rms | slow_cold | met, schematic (estimate from .noise) |
+| Jitter stretch goal | at most 0.8 ps rms | 0.99 ps rms | slow_cold | missed, stretch |
+| Calibration rows (trim_*), logic rows (logic_*, flow_*) | | | | not built yet (pending) |
+
+With the hand-set codes the sweep reads bins of 45, 50, 50 and 55 ps at tt, in 5 ps steps.
+`signoff/pending` lists every row not met and every part not built, with its reason.
 
 ## Running it
 
