@@ -1,8 +1,8 @@
 Design review of the channel plan
 =================================
 
-The plan was reviewed before design work by reading and hand calculation, against the
-specification and its locked limits. Eleven faults were found, each with a concrete failing
+The TURNIP channel architecture was reviewed before design work by reading and hand
+calculation, against the specification and its locked limits. Eleven faults were found, each with a concrete failing
 case, and the plan was changed for every one of them. No limit was eased. A second reading of
 the plan added three cases (R1 to R3 below). The table keeps each case with its fix and the
 test or run that covers it. "Later" marks a fix whose part is not built yet; those parts are

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what changed. Figures are from ``signoff sim`` runs of
-the schematic at the corner named.
+Each note gives what failed, why, and what changed. Figures without a commit are from
+``signoff sim`` runs of intermediate, uncommitted versions of the schematic at the corner
+named, made while designing. The figures of the committed design are in the datasheet.
 
 Delay cell
 ----------
@@ -44,23 +45,27 @@ Split detector
 Mirror gain and switch width
    A mirror gain of 2 with a 4 um switch gave -0.396 ps/mV at slow_cold, because the switch
    drops too much at low supply. The cell now uses a gain of 1.5 with a 6 um switch and a
-   48 fF ramp capacitor, below the plan's gain of 2 to 4, to cut the ramp's charging power.
-   The starved stage still adds only 0.43 to 0.48 ps of jitter.
+   48 fF ramp capacitor, to cut the ramp's charging power. That is below the gain of 2 to 4
+   in the TURNIP channel architecture (Blocks and budgets). The starved stage still adds
+   only 0.38 to 0.43 ps of jitter.
 
 Delay cell power
-   A cell draws 140 uW at code 108 at tt (five cells about 0.70 mW), over the plan's 0.45 mW
-   for five. The ramp recharge takes 50 uA of its 116 uA and the detector load 35 uA. Three
-   passes cut it from 174 uW. The channel total is judged by the power row.
+   A cell draws 140 uW at code 108 at tt (five cells about 0.70 mW), over the 0.45 mW for
+   five in the TURNIP channel architecture (Power). The ramp recharge takes 50 uA of its
+   116 uA and the detector load 35 uA. Three passes cut it from 174 uW. The channel total is
+   judged by the power row.
 
 Cell bench against the running channel
    The cell bench times one edge from the operating point, and the hand-set codes were first
    chosen from it (50.4, 100.2 and 150.2 ps above cell 1 at tt). In the channel the starving
-   mirror's gate is kicked on every cycle and settles over about 4 ns to a lower level, so
-   cells at low codes run later: the edges drifted over seven cycles from 50.7, 100.8 and
-   150.8 ps to 55.4, 110.4 and 166.6 ps above cell 1 (tt, a six-cycle channel run). The
-   flip-flops add to this, because a cell at a lower code gives a slower output edge. The
-   sweep then read bins of 60, 60, 60 and 20 ps at tt. The hand-set codes were moved for the
-   running channel (see the datasheet), and the cell bench is still to be made periodic.
+   mirror's gate is kicked on every edge. Its average stays at the operating point, but over
+   a few cycles its level during the ramp falls by about 6 mV at code 48, so cells at low
+   codes run later. Over seven cycles the edges drifted from 50.7, 100.8 and
+   150.8 ps to 55.4, 110.4 and 166.6 ps above cell 1 (tt, an eight-cycle channel run made
+   from the sweep deck at commit d59e4f2). The flip-flops add to this, because a cell at a
+   lower code gives a slower output edge. The sweep then read bins of 60, 60, 60 and 20 ps at
+   tt (``signoff run`` at commit d59e4f2). The hand-set codes were moved for the running
+   channel (see the datasheet), and the cell bench is still to be made periodic.
 
 Bias mirror
 -----------
@@ -103,10 +108,11 @@ Offset sigma
 
 Slow decision near an edge
    In the channel sweep, a hit arriving a few picoseconds before a sub-phase edge left a
-   therm bit changing 849 ps after the hit pin at tt and 1155 ps at slow_cold, after the hit
-   had fallen (988 ps at slow_cold with the hit high for 40 % of its period). The inputs
-   cross while the latch evaluates, and the drain bridge lets it resolve late instead of
-   stalling. A falling-edge capture can then read an unsettled bit. Not fixed yet.
+   therm bit changing 849 ps after the hit pin at tt (``signoff run`` at commit 5edfe1d) and
+   1155 ps at slow_cold (at commit d59e4f2), after the hit had fallen. With the hit high for
+   40 % of its period it was 988 ps at slow_cold (``make sweep-duty`` at commit d59e4f2).
+   The inputs cross while the latch evaluates, and the drain bridge lets it resolve late
+   instead of stalling. A falling-edge capture can then read an unsettled bit. Not fixed yet.
 
 Hit tree
 --------
@@ -121,8 +127,9 @@ Channel
 -------
 
 Power over the limit
-   The channel draws 2.26 mW at tt with a hit every cycle (2.29 mW with the codes moved for
-   the running channel), over the 2 mW limit. Five times one cell's current in the slice
+   The channel draws 2.26 mW at tt with a hit every cycle (``signoff run`` at commit
+   d59e4f2) and 2.29 mW with the codes moved for the running channel (at commit 5edfe1d),
+   over the 2 mW limit. Five times one cell's current in the slice
    bench puts the delay cells at about 0.70 mW, and the DAC currents at these codes put the
    mirror with five DACs at about 0.62 mW. The phase buffers, hit tree and flip-flops take
    the rest. A lower DAC unit current with a smaller ramp capacitor is the next
