@@ -45,8 +45,11 @@ code. Nodesets, a larger gmin step factor, source stepping and one long transien
 code pins were tried and did not help (the mirror gate needs about 6 ns to settle after a code
 change). The planted fault reruns the cell bench at three corners.
 
-A whole ``signoff run`` took 25 (989 s for the benches and 517 s for the planted fault) minutes of wall time, faults included. CI adds about a
-minute to install the Python packages, and the tests take under 10 s.
+A whole ``signoff run`` took 25 minutes of wall time (989 s for the benches and 517 s for
+the planted fault). ``bash .ci/run`` on a clean clone at commit 172af63 took 1609 s, about
+27 minutes, on the same machine: about a minute to install the Python packages, 6 s of
+tests, 1012 s of benches and 557 s for the planted fault. On two cores the six bench runs of
+the first stage would run three at a time, so about twice that.
 
 Longer runs are make targets outside CI:
 
