@@ -48,8 +48,9 @@ change). The planted fault reruns the cell bench at three corners.
 A whole ``signoff run`` took 25 minutes of wall time (989 s for the benches and 517 s for
 the planted fault). ``bash .ci/run`` on a clean clone at commit 172af63 took 1609 s, about
 27 minutes, on the same machine: about a minute to install the Python packages, 6 s of
-tests, 1012 s of benches and 557 s for the planted fault. On two cores the six bench runs of
-the first stage would run three at a time, so about twice that.
+tests, 1012 s of benches and 557 s for the planted fault. The benches add up to about
+80 CPU minutes and the fault to about 20, so a two-core machine should take roughly
+50 minutes (an estimate, not a run).
 
 Longer runs are make targets outside CI:
 
