@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Writes the sweep, cell and jitter cases of tests/cases from synthetic data."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from conftest import cell_text, sweep_columns, write_table  # noqa: E402
+
+# Edges 100, 150, 210, 255 and 310 ps give bins of 50, 60, 45 and 55 ps
+EDGES_PS = [100, 150, 210, 255, 310]
+OFFSETS_PS = np.arange(0, 401, 5)
+DELAYS_PS = [240, 190, 265, 210, 225]
+
+# Cell: 1.5 ps a code with larger steps at codes 21, 101, 161 and 254, a falling edge that
+# drifts 0.02 ps a code with a dip at code 40, and the supply step adding 1.2 ps except at
+# three codes
+RISE_START_PS = 553.8
+RISE_STEP_PS = -1.5
+RISE_JUMPS_PS = {21: -12.0, 101: -8.0, 161: -3.1, 254: -4.2}
+FALL_START_PS = 310.0
+FALL_STEP_PS = 0.02
+FALL_DIP = (40, -7.8)
+SLOPE_PS = 1.2
+SLOPE_EXCEPTIONS_PS = {8: 9.0, 120: 3.0, 252: -3.5}
+
+# Jitter: flat buffer and cell densities and a 1/f output, 20 points a decade
+NOISE_FREQUENCY = np.logspace(3, 10, 141)
+NOISE_DENSITY = {
+    "buffer": np.full(141, 5e-8),                 # V/sqrt(Hz)
+    "cell": np.full(141, 2.5e-12),                # A/sqrt(Hz)
+    "output": np.sqrt(1.6e-7 / NOISE_FREQUENCY),  # V/sqrt(Hz)
+}
+
+
+def cell_case():
+    rise = [RISE_START_PS]
+    for code in range(1, 256):
+        rise.append(rise[-1] + RISE_JUMPS_PS.get(code, RISE_STEP_PS))
+    fall = [FALL_START_PS + FALL_STEP_PS * code for code in range(256)]
+    fall[FALL_DIP[0]] += FALL_DIP[1]
+    stepped = {code: rise[code] + SLOPE_EXCEPTIONS_PS.get(code, SLOPE_PS)
+               for code in list(range(0, 256, 4)) + [255]}
+    return cell_text(rise, fall, stepped)
+
+
+def main():
+    columns = sweep_columns(EDGES_PS, OFFSETS_PS, DELAYS_PS)
+    write_table(HERE / "sweep" / "sweep.txt", columns)
+    (HERE / "cell" / "cell.txt").write_text(cell_case())
+    for stage, density in NOISE_DENSITY.items():
+        write_table(HERE / "jitter" / f"noise_{stage}.txt",
+                    {"frequency": NOISE_FREQUENCY, "onoise_spectrum": density}, "{:.8e}")
+
+
+if __name__ == "__main__":
+    main()
