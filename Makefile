@@ -1,48 +1,59 @@
 # TURNIP channel: benches, tests and sign-off
 
 SIGNOFF ?= signoff
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
+
+# Bench posts run as python3, so the venv comes first for every target
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/turnip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-SIM_DIR = build/signoff/turnip.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all sweep sweep-duty cell jitter blocks bias-settle test signoff pending check clean
+.PHONY: all venv sweep sweep-duty cell jitter blocks bias-settle test signoff pending check clean
 
 all: sweep
 
+# PYTHON PACKAGES
+# A venv of its own, so the main job runs on a fresh machine with the system's python3
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --upgrade pip
+	$(VENV)/bin/python -m pip install -q -e ".[test,plot]"
+	touch $@
+
 # MAIN JOB
-# Channel sweep at one corner with the hand-set codes, bin edges and a plot
-sweep:
-	$(SIGNOFF) sim $(CONFIG) sweep --corner $(CORNER)
-	SIGNOFF_DIR=$(call SIM_DIR,sweep) SIGNOFF_CORNER=$(CORNER) \
-	  $(PYTHON) benches/sweep_post.py --edges --plot build/sweep_codes_$(CORNER).png
-	@echo "plot: build/sweep_codes_$(CORNER).png"
+# Channel sweep at one corner with the hand-set codes: bin edges and a plot, printed
+# even when a row is missed; the exit status still reports the miss
+sweep: venv
+	$(PYTHON) benches/sweep_job.py --corner $(CORNER)
 
 # Hit high for 40 and 60 % of its period, at slow_cold
-sweep-duty:
+sweep-duty: venv
 	$(SIGNOFF) sim $(CONFIG) sweep --corner slow_cold --at hit_duty=0.4,0.6
 
-cell jitter:
+cell jitter: venv
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # BLOCK BENCHES
 # Sense flop and hit tree alone, at the three corners; not part of sign-off
-blocks:
+blocks: venv
 	for corner in tt slow_cold fast_hot; do \
 	  $(SIGNOFF) sim benches/blocks.toml flop --corner $$corner || exit 1; \
 	  $(SIGNOFF) sim benches/blocks.toml hit_tree --corner $$corner || exit 1; \
 	done
 
 # Bias start-up at slow_cold: ibias switched on at t = 0, settling of vbp and vbc
-bias-settle:
+bias-settle: venv
 	$(SIGNOFF) sim benches/blocks.toml bias_settle --corner slow_cold
 
 # TESTS AND SIGN-OFF
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

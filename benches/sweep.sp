@@ -53,13 +53,15 @@ xchannel phase_early phase_late hit ibias
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
 * THERM CAPTURE
-* Each therm bit drives the data input of a kit flip-flop clocked by the
-* buffered hit, as the calibration logic's registers would.
-xcapture0 q0 q0_n hit_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
-xcapture1 q1 q1_n hit_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
-xcapture2 q2 q2_n hit_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
-xcapture3 q3 q3_n hit_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
-xcapture4 q4 q4_n hit_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
+* Each therm bit drives the data input of a kit flip-flop that takes it on the
+* falling edge of hit_clk, as the calibration logic's first register does. The kit
+* has no falling-edge flip-flop, so a clock inverter drives the five.
+xcapture_clk capture_clk hit_clk vbench 0 sg13g2_inv_2
+xcapture0 q0 q0_n capture_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
+xcapture1 q1 q1_n capture_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
+xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
+xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
+xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
 
 .tran 10p {t_stop}
 
