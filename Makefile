@@ -9,8 +9,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/turnip.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all venv sweep sweep-duty cell jitter blocks bias-settle test signoff pending check clean
+.PHONY: all venv sweep sweep-duty cell jitter blocks bias-settle crossings test signoff pending check clean
 
 all: sweep
 
@@ -48,6 +49,14 @@ blocks: venv
 # Bias start-up at slow_cold: ibias switched on at t = 0, settling of vbp and vbc
 bias-settle: venv
 	$(SIGNOFF) sim benches/blocks.toml bias_settle --corner slow_cold
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of process, supply, temperature and
+# passives in benches/crossings.toml; results in build/crossings, recorded in doc/
+CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_low,sf_cold_low,fs_cold_low,ss_cold_fast_rc,ff_hot_slow_rc
+crossings: venv
+	$(SIGNOFF) sim benches/crossings.toml cell flop hit_tree --corner $(CROSSINGS) \
+	  -j $(JOBS) --out build/crossings
 
 # TESTS AND SIGN-OFF
 test: venv
