@@ -48,13 +48,19 @@ Two commands do everything on a fresh machine with the IHP kit, ngspice and `sig
 
 ```
 make sweep        # the channel at typical with the hand-set codes: bin edges and build/sweep_codes_tt.png
-bash .ci/run      # installs the Python packages, runs the tests, signoff and prints the pending list
+bash .ci/run      # installs what the project uses, runs the tests, signoff and prints the pending list
 ```
+
+`make sweep` first makes its own Python venv in `build/venv` (numpy, scipy, matplotlib), then
+simulates the channel for 8 to 16 minutes on one core, printing a line each minute. It prints
+the figures and the five bin edges and writes the plot whether or not a row is met. Its exit
+status is non-zero when `signoff sim` reported a missed row or a failed run, or when a figure
+could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 
 `.ci/run` ends in the test command `make check`, which runs the measurement tests (pytest),
 then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
-`make sweep CORNER=slow_cold` runs another corner. `make cell`, `make jitter`, `make blocks`
-and `make bias-settle` run the other benches.
+`make cell`, `make jitter`, `make blocks`, `make bias-settle` and `make crossings` run the
+other benches.
 
 The project needs `signoff`, the sign-off tool installed on the project's machines, which
 runs the benches at the specification's corners and holds each figure to its limit. Its last
