@@ -50,6 +50,22 @@ blocks: venv
 bias-settle: venv
 	$(SIGNOFF) sim benches/blocks.toml bias_settle --corner slow_cold
 
+# Mismatch at tt and slow_cold with fixed seeds: DAC steps over 32 samples, slice delay
+# over 16 and the sense flop's offset with the slice's edges over 12; not part of
+# sign-off. Figures go to build/mismatch/figures.md.
+.PHONY: mismatch
+mismatch: venv
+	for corner in tt slow_cold; do \
+	  $(SIGNOFF) sim -j $(JOBS) benches/mismatch.toml dac_mismatch --corner $$corner --samples 32 \
+	    --out build/mismatch/dac_$$corner || exit 1; \
+	  $(SIGNOFF) sim -j $(JOBS) benches/mismatch.toml slice_mismatch --corner $$corner --samples 16 \
+	    --out build/mismatch/slice_$$corner || exit 1; \
+	  $(SIGNOFF) sim -j $(JOBS) benches/mismatch.toml flop_offset --corner $$corner --samples 12 \
+	    --at window_runs=0 --out build/mismatch/flop_$$corner || exit 1; \
+	done
+	$(PYTHON) benches/mismatch_post.py build/mismatch > build/mismatch/figures.md
+	@cat build/mismatch/figures.md
+
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of process, supply, temperature and
 # passives in benches/crossings.toml; results in build/crossings, recorded in doc/
@@ -76,3 +92,17 @@ check: test signoff pending
 
 clean:
 	rm -rf build
+
+# SLICE LAYOUT
+# Magic draws the slice from the kit's device generators into build/layout
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: layout layout-png
+
+layout:
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/turnip_slice.tcl < /dev/null
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) doc/layout.py build/layout/turnip_slice.gds doc/slice_layout.png

@@ -1,20 +1,27 @@
-TURNIP cell bench: one slice over all 256 codes, and every fourth code again 10 mV above the supply
+TURNIP cell bench: one slice at 625 MHz over all 256 codes, and every fourth code again 10 mV above the supply
+
+* TIMING
+* Each code starts from its operating point and runs three phase periods. The mirror
+* gate and the detector's load bias are kicked on every edge and creep from their
+* operating point for a few periods (see the settling bench), so the third rising edge
+* is timed, and the falling edge one period before it.
+.param period = 1.6n
+.param t_first = 0.2n
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * PHASE
-* The kit inverter drives the phase pin, so the source is the inverted phase. It
-* rises 20 ps in and falls half a period later.
-vphase_n phase_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 820p 0 860p {vdd})
+* The kit inverter drives the phase pin, so the source is the inverted phase.
+vphase_n phase_n 0 pulse({vdd} 0 {t_first - 20p} 40p 40p {period / 2 - 40p} {period})
 xdrive phase phase_n vdd 0 sg13g2_inv_4
 xbuffer phase early vdd 0 phase_buffer
 cw_early early 0 16f              ; wire estimate, 80 um along four slices as in the channel
 
 * Three more cell inputs on the buffer output, as on the early net of the channel
-xload2 early 0 load2_out load2_outb vdd 0 delay_cell
-xload3 early 0 load3_out load3_outb vdd 0 delay_cell
-xload4 early 0 load4_out load4_outb vdd 0 delay_cell
+xload2 early vdd 0 cell_load
+xload3 early vdd 0 cell_load
+xload4 early vdd 0 cell_load
 
 * BIAS
 ibias ibias 0 20u
@@ -49,29 +56,25 @@ rclk clk_tie clk 1k
 xslice early clk vbp vbc b0 b1 b2 b3 b4 b5 b6 b7 therm therm_n vdd 0 turnip_slice
 
 * THERM LOAD
-vreset reset_tie 0 {vdd}
-rreset reset_tie reset_n 1k
+rreset vdd reset_n 1k
 xcapture capture capture_n clk therm reset_n vdd 0 sg13g2_dfrbp_1
 
-.tran 10p 1.25n
-
 .control
-* Every run starts from its own operating point. The direct Newton attempt never
-* converges on this netlist, so it is skipped, and reltol is loosened from the
-* configured 1e-4 to 3e-4, which moves a delay by under 0.3 ps and saves a fifth of
-* the iterations.
-option noopiter reltol=3e-4
+option noopiter
 save phase xslice.out
 let vnom = @vdd[dc]
+let period = 1.6n
+let t_first = 0.2n
+let rise_start = t_first + 2 * period - 100p
+let fall_start = t_first + period - 100p
 echo "code vdd rise_ps fall_ps" > cell.txt
 
 * Every code at the corner supply, then every fourth code and 255 one step above it
 foreach pass 0 1
   let supply = vnom + 0.01 * $pass
   alter vdd dc = $&supply
-  alter vreset dc = $&supply
   let half = supply / 2
-  setplot const
+  set last_rise = 0.8n
   let code = 0
   while code < 256
     let bit_index = 0
@@ -80,20 +83,22 @@ foreach pass 0 1
       alter vcode$&bit_index dc = $&level
       let bit_index = bit_index + 1
     end
-    run
+    * Delay falls as the code rises, so the run can stop just past the last code's edge
+    let stop = t_first + 2 * period + $last_rise + 80p
+    tran 10p $&stop
 
     let rise = -1
     let fall = -1
-    meas tran rise trig v(phase) val=$&half rise=1 targ v(xslice.out) val=$&half rise=1 > meas.log
-    meas tran fall trig v(phase) val=$&half fall=1 targ v(xslice.out) val=$&half fall=1 >> meas.log
+    meas tran rise trig v(phase) val=$&half rise=1 td=$&rise_start targ v(xslice.out) val=$&half rise=1 td=$&rise_start > meas.log
+    meas tran fall trig v(phase) val=$&half fall=1 td=$&fall_start targ v(xslice.out) val=$&half fall=1 td=$&fall_start >> meas.log
     if rise > 0 & fall > 0
       let rise_ps = rise * 1e12
       let fall_ps = fall * 1e12
       echo "$&code $&supply $&rise_ps $&fall_ps" >> cell.txt
+      set last_rise = "$&rise"
     else
       echo "$&code $&supply failed failed" >> cell.txt
     end
-    setplot const
     destroy all
 
     if $pass = 0

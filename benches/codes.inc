@@ -1,10 +1,8 @@
-* Hand-set codes at the typical corner. code5 keeps D5 at least 50 ps above the cell
-* minimum at every corner (67 ps at typical, 52 ps at slow_cold), and code1 equals it.
-* Codes 2 to 4 were moved from the cell bench's choice (100, 70, 48) to space the edges
-* by 50 ps in the running channel, where cells at low codes settle later than their first
-* edge from the operating point.
+* Hand-set codes at the typical corner, from the cell bench's running-state delays.
+* code5 puts D5 about 68 ps above the cell minimum at typical, code1 equals it, and
+* codes 2 to 4 space the edges by 50 ps.
 .param code1 = 145
-.param code2 = 109
-.param code3 = 82
-.param code4 = 61
+.param code2 = 99
+.param code3 = 68
+.param code4 = 46
 .param code5 = 145

@@ -2,32 +2,33 @@
 .subckt delay_cell in iin out outb vdd vss
 
 * STARVING MIRROR
-* The switch sits above the starving device, whose channel then stays formed between
-* edges. Below it, the channel formed anew on every edge and its charge, about as large
-* as the ramp charge, kicked the ramp node 130 mV above vdd.
-xdiode iin iin vss vss sg13_lv_nmos w=10u l=1u ng=2 ; 10 um2 for 1.4 % gain matching, gm/I near 10 at 50 uA
-xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; one and a half diodes wide, ramp current is 1.5 times the DAC current
-xcap_mirror iin vss cap_cmim w=26u l=26u ; about 1 pF, holds the gate against the channel charge of xstarve and filters DAC noise
+* The starving device's channel charge changes on every edge, as its drain steps from
+* vss into saturation and back, and the kick lifts iin for the length of the ramp. The
+* node finds its running level a few periods after the operating point, so benches
+* time the third edge or later. From the operating point, delays creep up by about
+* 80 ps at code 0 and 25 ps at code 61. With the 1 pF MIM that once sat on iin the creep
+* took twice as many periods, and the DAC's own output capacitance still filters its noise.
+xdiode iin iin vss vss sg13_lv_nmos w=5u l=1u ; gm/I near 10 at 20 to 70 uA
+xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; three diodes wide, gain 3 and 2 % gain matching
 
 * STARVED STAGE
-* The mirror gain is only 1.5 so that the ramp capacitor, whose C V^2 f charge is the
-* largest part of the cell's power, can stay small. The starved stage still adds only
-* about 0.45 ps rms.
 xpullup ramp in vdd vdd sg13_lv_pmos w=1u l=0.13u ; recharges the ramp node inside the low half period, small input load
 xswitch ramp in starve_drain vss sg13_lv_nmos w=6u l=0.13u ng=3 ; low drop at slow_cold, narrower moves the top-code supply slope there past -0.35 ps/mV
-xcap_ramp ramp vss cap_cmim w=5.7u l=5.7u ; about 48 fF, the ramp reaches the trip about 600 ps after a code-0 edge
+xcap_ramp ramp vss cap_cmim w=4.8u l=4.8u ; about 34 fF, with 20 fF of devices
 
 * DETECTOR
 * out is pulled up by a copy of the DAC current and held low by xdet_ramp until the
 * ramp falls near the NMOS threshold. A trip set by the NMOS rather than by vdd - |Vtp|
 * makes the ramp time grow with vdd, which offsets the faster logic stages. An inverter
-* or NOR on the ramp trips near vdd - |Vtp| and gave -0.9 ps/mV at slow_cold. The copy
-* is taken from iin, so a load cell with iin tied low draws no current.
+* or NOR on the ramp trips near vdd - |Vtp| and gave -0.9 ps/mV at slow_cold.
+* xdet_load's channel kicks load_bias on every edge in the same way. The load copy
+* runs at a quarter of the load current so that node settles in about three periods,
+* against eight at a sixteenth.
 xinv_p in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u ; only drives the enable and reset gates
 xinv_n in_n in vss vss sg13_lv_nmos w=1u l=0.2u ; 0.2 um for its lower threshold at slow_cold
-xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=2u ; one sixteenth of xdiode, 3 to 11 uA of static current
-xbias_p load_bias load_bias vdd vdd sg13_lv_pmos w=1u l=0.5u ; diode for the load copy, long for low CLM
-xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; sixteen times xbias_p, load current equal to the DAC current
+xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of xdiode, 10 to 35 uA of static current
+xbias_p load_bias load_bias vdd vdd sg13_lv_pmos w=4u l=0.5u ; diode for the load copy, long for low CLM
+xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; four times xbias_p, load current twice the DAC current
 
 * The lift adds pull-up current once the ramp is below vdd - |Vtp|. At fast_hot that
 * is well above the NMOS trip, so the trip follows vdd in part and the worst supply

@@ -3,7 +3,7 @@
 
 * DRIVER
 xn1 hit_b hit vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; strong pull-down, hit_b falls into the rising leaf edge
-xp1 hit_b hit vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; input kept under 30 fF for a kit inverter on the hit pin
+xp1 hit_b hit vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; the hit pin takes 44 fF at tt with xn1, sized for the leaf edges
 xn2 trunk hit_b vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; falling leaf edge under 30 ps at slow_cold
 xp2 trunk hit_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=12 ; rising leaf edge under 30 ps at slow_cold, the edge the flip-flops decide on
 

@@ -46,14 +46,17 @@ xreset_p reset out_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; matches xset_p
 
 * OUTPUT LATCH
 * Each output is pulled up from its own latch node and pulled down from the other side,
-* so q moves in one stage either way. Only the weak keeper holds it during precharge.
+* so q moves in one stage either way. The keeper holds it during precharge. A hit within
+* a fraction of a picosecond of an edge leaves the regenerative latch near balance for
+* the whole high time, and a keeper much weaker than the drivers then let the rising
+* latch nodes set q during precharge. At this size q stays where the evaluation left it.
 xdrive_pq q out_p vdd vdd sg13_lv_pmos w=3u l=0.13u ; drives the wire and flip-flop load on q
 xdrive_nq q reset vss vss sg13_lv_nmos w=1.5u l=0.13u ; half the PMOS width for similar edges
 xdrive_pqn qn out_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; matches xdrive_pq
 xdrive_nqn qn set vss vss sg13_lv_nmos w=1.5u l=0.13u ; matches xdrive_nq
-xkeep_pq q qn vdd vdd sg13_lv_pmos w=0.3u l=0.2u ; keeper, weak against the drivers
-xkeep_nq q qn vss vss sg13_lv_nmos w=0.3u l=0.2u ; keeper, weak against the drivers
-xkeep_pqn qn q vdd vdd sg13_lv_pmos w=0.3u l=0.2u ; keeper, weak against the drivers
-xkeep_nqn qn q vss vss sg13_lv_nmos w=0.3u l=0.2u ; keeper, weak against the drivers
+xkeep_pq q qn vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; keeper, still a quarter of the drivers
+xkeep_nq q qn vss vss sg13_lv_nmos w=0.8u l=0.13u
+xkeep_pqn qn q vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xkeep_nqn qn q vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 .ends sense_flop

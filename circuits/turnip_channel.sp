@@ -19,11 +19,10 @@ cw_early early vss 16f            ; wire estimate, 80 um along slices 1 to 4
 cw_late late vss 16f              ; wire estimate, 80 um from slice 5 back to the dummies
 
 * Three dummy cell inputs on the late net at the far slices, so the late net
-* carries the same gate load and wire as the early one. Their starved nodes get
-* no current, so their inputs load the net like a cell in its precharge state.
-xdummy2 late vss dummy2_out dummy2_outb vdd vss delay_cell
-xdummy3 late vss dummy3_out dummy3_outb vdd vss delay_cell
-xdummy4 late vss dummy4_out dummy4_outb vdd vss delay_cell
+* carries the same gate load and wire as the early one
+xdummy2 late vdd vss cell_load
+xdummy3 late vdd vss cell_load
+xdummy4 late vdd vss cell_load
 
 * BIAS
 xbias ibias vbp vbc vdd vss bias_mirror

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from turnip.measure import post  # noqa: E402
+from turnip.measure.errors import MeasureError  # noqa: E402
+
+CODES = (0, 255)
+
+
+def read_delays(path):
+    """Delay of the last rise and of the one before, by code, from slice.txt."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    delays = {}
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) != 4:
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+        try:
+            delays[int(words[0])] = (float(words[1]), float(words[2]))
+        except ValueError:
+            raise MeasureError(f"{path}: code {words[0]} has no delay") from None
+    missing = [code for code in CODES if code not in delays]
+    if missing:
+        raise MeasureError(f"{path}: no delay for code {missing}")
+    return delays
+
+
+def measure(report, folder, vdd):
+    report.add_run(folder)
+    delays = read_delays(folder / "slice.txt")
+    report.figure("delay0_ps", delays[0][0])
+    report.figure("delay255_ps", delays[255][0])
+    report.figure("span_ps", delays[0][0] - delays[255][0])
+    report.figure("settle_ps", max(abs(last - previous) for last, previous in delays.values()))
+
+
+if __name__ == "__main__":
+    sys.exit(post.run(measure))
