@@ -3,8 +3,9 @@ TURNIP cell bench: one slice at 625 MHz over all 256 codes, and every fourth cod
 * TIMING
 * Each code starts from its operating point and runs three phase periods. The mirror
 * gate and the detector's load bias are kicked on every edge and creep from their
-* operating point for a few periods (see the settling bench), so the third rising edge
-* is timed, and the falling edge one period before it.
+* operating point for several periods (see the settling bench), so the third rising
+* edge is timed, and the falling edge one period before it. At typical the third edge
+* still sits about 2 ps before the settled one at code 145 and 7 ps at code 52.
 .param period = 1.6n
 .param t_first = 0.2n
 

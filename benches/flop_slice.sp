@@ -124,7 +124,7 @@ let t_stop = 0
 let hit_to_clk = 0
 let distance = 0
 
-* A mismatch sample needs the offset only, to about 0.1 ps, in a narrower bracket.
+* A mismatch sample needs the offset only, to about 0.2 ps, in a narrower bracket.
 let tran_step = 2e-12
 let resolution_needed = 0.01
 let bracket_low = -50e-12
@@ -132,10 +132,10 @@ let bracket_high = 200e-12
 set offset_steps = 15
 if @vchoice_window[dc] = 0
   let tran_step = 5e-12
-  let resolution_needed = 0.15
+  let resolution_needed = 0.25
   let bracket_low = 20e-12
   let bracket_high = 140e-12
-  set offset_steps = 10
+  set offset_steps = 9
 end
 
 * DISTANCES FROM THE DECISION POINT

@@ -17,7 +17,7 @@ CARRIES = (2, 4, 8, 16, 32, 64, 128)
 
 def sample_folders(folder, bench, corner):
     base = folder / "spec" / bench
-    found = sorted(base.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    found = sorted(base.glob(f"{corner}_*sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if len(found) < 2:
         raise MeasureError(f"{base}: fewer than two samples at {corner}")
     return found

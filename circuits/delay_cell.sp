@@ -4,12 +4,13 @@
 * STARVING MIRROR
 * The starving device's channel charge changes on every edge, as its drain steps from
 * vss into saturation and back, and the kick lifts iin for the length of the ramp. The
-* node finds its running level a few periods after the operating point, so benches
-* time the third edge or later. From the operating point, delays creep up by about
-* 80 ps at code 0 and 25 ps at code 61. With the 1 pF MIM that once sat on iin the creep
-* took twice as many periods, and the DAC's own output capacitance still filters its noise.
-xdiode iin iin vss vss sg13_lv_nmos w=5u l=1u ; gm/I near 10 at 20 to 70 uA
-xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; three diodes wide, gain 3 and 2 % gain matching
+* node finds its running level some periods after the operating point, so benches
+* time the third edge or later. Without the MIM the creep was shorter, but the DAC and
+* mirror noise reached the ramp unfiltered and the path jitter rose to 1.64 ps at
+* slow_cold.
+xdiode iin iin vss vss sg13_lv_nmos w=5u l=1u ; 20 to 70 uA from the DAC
+xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; three diodes wide, gain 3, about 2 % gain matching
+xcap_mirror iin vss cap_cmim w=26u l=26u ; about 1 pF, filters the DAC and mirror noise
 
 * STARVED STAGE
 xpullup ramp in vdd vdd sg13_lv_pmos w=1u l=0.13u ; recharges the ramp node inside the low half period, small input load
@@ -22,8 +23,8 @@ xcap_ramp ramp vss cap_cmim w=4.8u l=4.8u ; about 34 fF, with 20 fF of devices
 * makes the ramp time grow with vdd, which offsets the faster logic stages. An inverter
 * or NOR on the ramp trips near vdd - |Vtp| and gave -0.9 ps/mV at slow_cold.
 * xdet_load's channel kicks load_bias on every edge in the same way. The load copy
-* runs at a quarter of the load current so that node settles in about three periods,
-* against eight at a sixteenth.
+* runs at a quarter of the load current so that node settles in about five periods,
+* against more than ten at a sixteenth.
 xinv_p in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u ; only drives the enable and reset gates
 xinv_n in_n in vss vss sg13_lv_nmos w=1u l=0.2u ; 0.2 um for its lower threshold at slow_cold
 xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of xdiode, 10 to 35 uA of static current

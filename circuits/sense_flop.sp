@@ -46,10 +46,11 @@ xreset_p reset out_n vdd vdd sg13_lv_pmos w=2u l=0.13u ; matches xset_p
 
 * OUTPUT LATCH
 * Each output is pulled up from its own latch node and pulled down from the other side,
-* so q moves in one stage either way. The keeper holds it during precharge. A hit within
-* a fraction of a picosecond of an edge leaves the regenerative latch near balance for
-* the whole high time, and a keeper much weaker than the drivers then let the rising
-* latch nodes set q during precharge. At this size q stays where the evaluation left it.
+* so q moves in one stage either way. The keeper holds it during precharge. A hit a
+* fraction of a picosecond from an edge leaves the latch near balance for the whole high
+* time, and the rising latch nodes can then move q during precharge. With a keeper a
+* tenth of the drivers that moved a q already within 10 % of the rail 0.3 ps from the
+* edge at slow_cold; at this size it happens only to a q that had not settled.
 xdrive_pq q out_p vdd vdd sg13_lv_pmos w=3u l=0.13u ; drives the wire and flip-flop load on q
 xdrive_nq q reset vss vss sg13_lv_nmos w=1.5u l=0.13u ; half the PMOS width for similar edges
 xdrive_pqn qn out_n vdd vdd sg13_lv_pmos w=3u l=0.13u ; matches xdrive_pq

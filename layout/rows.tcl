@@ -302,7 +302,6 @@ proc place_rows {y_start} {
             lappend segments [list $c 0 $net $x1 $x2 [on_grid [expr {$y_first + $track * $pitch_track}]]]
         }
         set strip_top [expr {max($y_base + max($height - 0.07, 0.47), $y_last + 0.15)}]
-        dict set row strip_top $strip_top
         lset rows $c $row
         if {$c + 1 == $count} {
             return [on_grid [expr {$strip_top + 0.9}]]

@@ -78,7 +78,7 @@ set mirror_n {
     xmirror 2.5 1.0 {vss vss starve_drain vss iin vss starve_drain vss starve_drain vss vss} {vss iin iin iin iin iin iin iin iin vss}
     xbias_n 1.25 0.5 {vss load_bias} {iin}
 }
-set cap_mirror 0            ;# iin to vss, side in um, 0 where the cell has none
+set cap_mirror 26.0         ;# about 1 pF, iin to vss, side in um (0 where the cell has none)
 set cap_ramp 4.8            ;# about 34 fF, ramp to vss
 
 # DAC
