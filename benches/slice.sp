@@ -58,10 +58,10 @@ vreset reset_tie 0 {vdd}
 rreset reset_tie reset_n 1k
 xcapture capture capture_n clk therm reset_n vdd 0 sg13g2_dfrbp_1
 
-* Ten periods. The code-0 delay still grows by half its last step every period, about
-* 1 ps at the eighth rise, so the delay is taken on the tenth and the ninth shows the
-* step that is left.
-.tran 10p 16n
+* Sixteen periods. From the operating point the code-0 delay creeps up by about a
+* quarter less every period, still 1 ps a period at the tenth rise, so the delay is
+* taken on the sixteenth and the fifteenth shows the step that is left.
+.tran 10p 25.6n
 
 .control
 * The direct Newton attempt at the operating point is skipped, as in the cell bench.
@@ -81,9 +81,9 @@ foreach code 0 255
 
   let last = -1
   let previous = -1
-  meas tran last trig v(phase) val=$&half rise=10 targ v(xslice.out) val=$&half rise=10 > meas.log
-  meas tran previous trig v(phase) val=$&half rise=9 targ v(xslice.out) val=$&half rise=9 >> meas.log
-  meas tran gate find v(xslice.iin) at=14.4n >> meas.log
+  meas tran last trig v(phase) val=$&half rise=16 targ v(xslice.out) val=$&half rise=16 > meas.log
+  meas tran previous trig v(phase) val=$&half rise=15 targ v(xslice.out) val=$&half rise=15 >> meas.log
+  meas tran gate find v(xslice.iin) at=24n >> meas.log
   if last > 0 & previous > 0
     let last_ps = last * 1e12
     let previous_ps = previous * 1e12
