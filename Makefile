@@ -70,15 +70,15 @@ mismatch: venv
 # Each block's shortest bench at the crossings of process, supply, temperature and
 # passives in benches/crossings.toml; results in build/crossings, recorded in doc/
 CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_low,sf_cold_low,fs_cold_low,ss_cold_fast_rc,ff_hot_slow_rc
-crossings: venv
-	$(SIGNOFF) sim benches/crossings.toml cell flop hit_tree --corner $(CROSSINGS) \
+crossings: venv extract
+	$(SIGNOFF) sim benches/crossings.toml slice op pins flop hit_tree --corner $(CROSSINGS) \
 	  -j $(JOBS) --out build/crossings
 
 # TESTS AND SIGN-OFF
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -99,10 +99,16 @@ MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: layout layout-png
+.PHONY: layout extract layout-png
 
 layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/turnip_slice.tcl < /dev/null
+
+# Magic's extraction of the drawn slice, matched against its schematic, then its parallel
+# fingers folded into instances with m; the channel benches simulate the folded netlist
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml turnip_slice --out build/signoff/extract --to build/extracted
+	PYTHONPATH=$(CURDIR) python3 -m turnip.extract build/extracted/turnip_slice.spice build/extracted/turnip_slice.folded.spice
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) doc/layout.py build/layout/turnip_slice.gds doc/slice_layout.png

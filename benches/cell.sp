@@ -1,13 +1,18 @@
-TURNIP cell bench: one slice at 625 MHz over all 256 codes, and every fourth code again 10 mV above the supply
+TURNIP cell bench: one slice at 625 MHz over all 256 codes, every fourth code again 10 mV above the supply, and a few anchor codes in the periodic state
 
 * TIMING
-* Each code starts from its operating point and runs three phase periods. The mirror
-* gate and the detector's load bias are kicked on every edge and creep from their
-* operating point for several periods (see the settling bench), so the third rising
-* edge is timed, and the falling edge one period before it. At typical the third edge
-* still sits about 2 ps before the settled one at code 145 and 7 ps at code 52.
+* Every run starts from its operating point. The sweep times the first rising edge and
+* the falling edge half a period later, about 1.2 s a code. The mirror gate and the
+* detector's load bias are kicked on every edge and creep from their operating point for
+* many periods (see the settling bench), so the first edge sits up to some 40 ps before
+* the settled one. The anchor codes therefore run 17 periods at the corner supply, and
+* the post adds their creep, interpolated over the delay, to the sweep. At typical the
+* rising edge of code 0 still moved 0.22 ps from period 13 to 14 and 0.11 ps from 15 to
+* 16, and a 25 ps time step left it 0.3 to 0.7 ps off, so the step stays at 10 ps.
+.include $ROOT/benches/codes.inc
+.csparam code5_anchor = {code5}
 .param period = 1.6n
-.param t_first = 0.2n
+.param t_first = 50p
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -65,17 +70,21 @@ option noopiter
 save phase xslice.out
 let vnom = @vdd[dc]
 let period = 1.6n
-let t_first = 0.2n
-let rise_start = t_first + 2 * period - 100p
-let fall_start = t_first + period - 100p
+let t_first = 50p
+let anchor_periods = 17
+let rise_start = 0
+let fall_start = t_first + period / 2 - 100p
+let long_stop = t_first + 1.5 * period
 echo "code vdd rise_ps fall_ps" > cell.txt
+echo "code vdd first_ps periodic_ps settle_ps" > anchors.txt
 
+* FIRST EDGE
 * Every code at the corner supply, then every fourth code and 255 one step above it
 foreach pass 0 1
   let supply = vnom + 0.01 * $pass
   alter vdd dc = $&supply
   let half = supply / 2
-  set last_rise = 0.8n
+  set last_fall = 0.3n
   let code = 0
   while code < 256
     let bit_index = 0
@@ -84,19 +93,27 @@ foreach pass 0 1
       alter vcode$&bit_index dc = $&level
       let bit_index = bit_index + 1
     end
-    * Delay falls as the code rises, so the run can stop just past the last code's edge
-    let stop = t_first + 2 * period + $last_rise + 80p
+    * The falling edge comes last and moves little with the code, so the run stops
+    * just past the last code's one. A miss is run again over a whole period.
+    let stop = t_first + period / 2 + $last_fall + 80p
     tran 10p $&stop
-
     let rise = -1
     let fall = -1
     meas tran rise trig v(phase) val=$&half rise=1 td=$&rise_start targ v(xslice.out) val=$&half rise=1 td=$&rise_start > meas.log
     meas tran fall trig v(phase) val=$&half fall=1 td=$&fall_start targ v(xslice.out) val=$&half fall=1 td=$&fall_start >> meas.log
+    if rise < 0 | fall < 0
+      destroy all
+      tran 10p $&long_stop
+      let rise = -1
+      let fall = -1
+      meas tran rise trig v(phase) val=$&half rise=1 td=$&rise_start targ v(xslice.out) val=$&half rise=1 td=$&rise_start >> meas.log
+      meas tran fall trig v(phase) val=$&half fall=1 td=$&fall_start targ v(xslice.out) val=$&half fall=1 td=$&fall_start >> meas.log
+    end
     if rise > 0 & fall > 0
       let rise_ps = rise * 1e12
       let fall_ps = fall * 1e12
       echo "$&code $&supply $&rise_ps $&fall_ps" >> cell.txt
-      set last_rise = "$&rise"
+      set last_fall = "$&fall"
     else
       echo "$&code $&supply failed failed" >> cell.txt
     end
@@ -112,6 +129,62 @@ foreach pass 0 1
       end
     end
   end
+end
+
+* ANCHORS
+* Spread in delay, with code5 added when it is not among them. Each runs from its
+* operating point, and the rising edges of the last two periods show how far it still moves.
+let anchor_codes = vector(9)
+let anchor_codes[0] = 0
+let anchor_codes[1] = 16
+let anchor_codes[2] = 32
+let anchor_codes[3] = 48
+let anchor_codes[4] = 80
+let anchor_codes[5] = 128
+let anchor_codes[6] = 192
+let anchor_codes[7] = 255
+let anchor_codes[8] = code5_anchor
+let anchor_count = 9
+let index = 0
+while index < 8
+  if anchor_codes[index] = code5_anchor
+    let anchor_count = 8
+  end
+  let index = index + 1
+end
+
+alter vdd dc = $&vnom
+let half = vnom / 2
+let last_start = t_first + (anchor_periods - 1) * period - 100p
+let previous_start = last_start - period
+let stop = t_first + (anchor_periods - 1) * period + 1n
+let index = 0
+while index < anchor_count
+  let code = anchor_codes[index]
+  let bit_index = 0
+  while bit_index < 8
+    let level = vnom * (floor(code / 2^bit_index) - 2 * floor(code / 2^(bit_index + 1)))
+    alter vcode$&bit_index dc = $&level
+    let bit_index = bit_index + 1
+  end
+  tran 10p $&stop
+
+  let first = -1
+  let previous = -1
+  let last = -1
+  meas tran first trig v(phase) val=$&half rise=1 td=$&rise_start targ v(xslice.out) val=$&half rise=1 td=$&rise_start > meas.log
+  meas tran previous trig v(phase) val=$&half rise=1 td=$&previous_start targ v(xslice.out) val=$&half rise=1 td=$&previous_start >> meas.log
+  meas tran last trig v(phase) val=$&half rise=1 td=$&last_start targ v(xslice.out) val=$&half rise=1 td=$&last_start >> meas.log
+  if first > 0 & previous > 0 & last > 0
+    let first_ps = first * 1e12
+    let periodic_ps = last * 1e12
+    let settle_ps = abs(last - previous) * 1e12
+    echo "$&code $&vnom $&first_ps $&periodic_ps $&settle_ps" >> anchors.txt
+  else
+    echo "$&code $&vnom failed failed failed" >> anchors.txt
+  end
+  destroy all
+  let index = index + 1
 end
 
 rusage time

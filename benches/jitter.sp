@@ -14,7 +14,7 @@ vbench vbench 0 {vdd}
 vphase_n phase_n 0 pulse({vdd} 0 200p 40p 40p 760p 1.6n)
 xdrive phase phase_n vbench 0 sg13g2_inv_4
 xbuffer phase early vdd 0 phase_buffer
-cw_early early 0 16f              ; wire estimate, as in the channel
+cw_early early 0 22f              ; wire estimate, 112 um as in the channel
 
 * Three more cell inputs on the early net, as in the channel
 xload1 early vdd 0 cell_load

@@ -4,7 +4,7 @@ TURNIP drawn slice bench: the extracted slice at codes 0 and 255 in the periodic
 * channel's schematics; only the slice is drawn.
 .include $ROOT/circuits/phase_buffer.sp
 .include $ROOT/circuits/bias_mirror.sp
-.include $ROOT/circuits/delay_cell.sp
+.include $ROOT/circuits/cell_load.sp
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -18,9 +18,9 @@ xbuffer phase early vdd 0 phase_buffer
 cw_early early 0 22f              ; wire estimate, 112 um along four slices at the drawn 28 um pitch
 
 * Three more cell inputs on the buffer output, as on the early net of the channel
-xload2 early 0 load2_out load2_outb vdd 0 delay_cell
-xload3 early 0 load3_out load3_outb vdd 0 delay_cell
-xload4 early 0 load4_out load4_outb vdd 0 delay_cell
+xload2 early vdd 0 cell_load
+xload3 early vdd 0 cell_load
+xload4 early vdd 0 cell_load
 
 * BIAS
 ibias ibias 0 20u

@@ -9,7 +9,7 @@ TURNIP channel sweep: hand-set codes, hit sliding 5 ps a cycle across the five e
 .param period = 1.6n
 .param step = 5p
 .param hit_start = 220p
-.param hit_stop = 640p
+.param hit_stop = 700p
 .param cycles = {floor((hit_stop - hit_start) / step) + 1}
 .param t_first = 3.2n
 .param hit_duty = 0.5

@@ -9,22 +9,23 @@ xp2 trunk hit_b vdd vdd sg13_lv_pmos w=44u l=0.13u ng=12 ; rising leaf edge unde
 
 * TRUNK AND SPINE
 * The driver sits beside slice 3 and the trunk meets a spine at slice 3, which runs
-* 40 um each way along the row. The tree is symmetric about slice 3. The spine leaves
-* the outer leaves about 0.2 ps behind the middle one, so the branches are not folded
-* to equal length, which would add about 20 fF on the driver.
+* 56 um each way along the row at the drawn slice's 28 um pitch. The tree is symmetric
+* about slice 3. The spine leaves the outer leaves a fraction of a picosecond behind the
+* middle one, so the branches are not folded to equal length, which would add about
+* 20 fF on the driver.
 * Wire estimates are 0.2 fF/um and 0.25 ohm/um (metal 3, 0.4 um wide), as pi sections.
 c_trunk_a trunk vss 2f ; wire estimate, trunk 20 um
 r_trunk trunk tap3 5 ; wire estimate, trunk 20 um
 c_trunk_b tap3 vss 2f ; wire estimate, trunk 20 um
-c_spine3 tap3 vss 4f ; wire estimate, near halves of the spine segments at slice 3
-r_spine2 tap3 tap2 5 ; wire estimate, spine 20 um
-c_spine2 tap2 vss 4f ; wire estimate, spine halves at slice 2
-r_spine1 tap2 tap1 5 ; wire estimate, spine 20 um
-c_spine1 tap1 vss 2f ; wire estimate, spine half at slice 1
-r_spine4 tap3 tap4 5 ; wire estimate, spine 20 um
-c_spine4 tap4 vss 4f ; wire estimate, spine halves at slice 4
-r_spine5 tap4 tap5 5 ; wire estimate, spine 20 um
-c_spine5 tap5 vss 2f ; wire estimate, spine half at slice 5
+c_spine3 tap3 vss 5.6f ; wire estimate, near halves of the spine segments at slice 3
+r_spine2 tap3 tap2 7 ; wire estimate, spine 28 um
+c_spine2 tap2 vss 5.6f ; wire estimate, spine halves at slice 2
+r_spine1 tap2 tap1 7 ; wire estimate, spine 28 um
+c_spine1 tap1 vss 2.8f ; wire estimate, spine half at slice 1
+r_spine4 tap3 tap4 7 ; wire estimate, spine 28 um
+c_spine4 tap4 vss 5.6f ; wire estimate, spine halves at slice 4
+r_spine5 tap4 tap5 7 ; wire estimate, spine 28 um
+c_spine5 tap5 vss 2.8f ; wire estimate, spine half at slice 5
 
 * LEAVES
 r_stub1 tap1 clk1 1.25 ; wire estimate, stub 5 um

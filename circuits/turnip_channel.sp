@@ -1,5 +1,5 @@
 * TURNIP CHANNEL
-* Slices sit in a row on a 20 um pitch, slice 1 next to the early phase buffer and
+* Slices sit in a row on the drawn slice's 28 um pitch (the slice is 150 um tall), slice 1 next to the early phase buffer and
 * slice 5 at the far end. Wire loads are estimates of 0.2 fF/um on the second and
 * third metal. Their resistance adds under 1 ps at these lengths, so only the
 * capacitance is modelled.
@@ -15,8 +15,8 @@
 * PHASE BUFFERS
 xbuf_early phase_early early vdd vss phase_buffer
 xbuf_late phase_late late vdd vss phase_buffer
-cw_early early vss 16f            ; wire estimate, 80 um along slices 1 to 4
-cw_late late vss 16f              ; wire estimate, 80 um from slice 5 back to the dummies
+cw_early early vss 22f            ; wire estimate, 112 um along slices 1 to 4
+cw_late late vss 22f              ; wire estimate, 112 um from slice 5 back to the dummies
 
 * Three dummy cell inputs on the late net at the far slices, so the late net
 * carries the same gate load and wire as the early one
@@ -26,8 +26,8 @@ xdummy4 late vdd vss cell_load
 
 * BIAS
 xbias ibias vbp vbc vdd vss bias_mirror
-cw_vbp vbp vdd 20f                ; wire estimate, 100 um to five DACs
-cw_vbc vbc vss 20f                ; wire estimate, 100 um to five DACs
+cw_vbp vbp vdd 28f                ; wire estimate, 140 um to five DACs
+cw_vbc vbc vss 28f                ; wire estimate, 140 um to five DACs
 
 * HIT TREE
 xtree hit clk1 clk2 clk3 clk4 clk5 hit_clk vdd vss hit_tree

@@ -1,7 +1,9 @@
+import shutil
+
 import numpy as np
 import pytest
 
-from conftest import cell_text
+from conftest import cell_text, run_post
 from turnip.measure import MeasureError
 from turnip.measure import cell
 
@@ -143,3 +145,123 @@ def test_cell_file_at_another_supply_fails(tmp_path):
     path.write_text("\n".join(good_rows()) + "\n")
     with pytest.raises(MeasureError):
         cell.read_cell(path, 1.08)
+
+
+# ANCHORS AND CREEP
+
+ANCHORS = [0, 16, 32, 48, 80, 128, 192, 200, 255]
+
+
+def linear_creep(rise):
+    """A creep of 2 ps at 150 ps, growing 0.05 ps for every ps of first-edge delay."""
+    return 2.0 + 0.05 * (np.asarray(rise) - 150.0)
+
+
+def anchor_text(rise, periodic, settle=0.05, vdd=1.2, codes=ANCHORS):
+    lines = ["code vdd first_ps periodic_ps settle_ps"]
+    lines += [f"{code} {vdd:g} {rise[code]:.4f} {periodic[code]:.4f} {settle:.4f}"
+              for code in codes]
+    return "\n".join(lines) + "\n"
+
+
+def anchors_of(tmp_path, rise, periodic, **options):
+    path = tmp_path / "anchors.txt"
+    path.write_text(anchor_text(rise, periodic, **options))
+    return cell.read_anchors(path, 1.2, (200,))
+
+
+def test_creep_is_added_back(tmp_path):
+    rise = delays(LOW_END)
+    anchors = anchors_of(tmp_path, rise, rise + linear_creep(rise))
+    first_edge = sweep_of(rise)
+    shift = cell.creep(first_edge, anchors)
+    data = cell.corrected(first_edge, shift)
+
+    # A creep linear in delay comes back exactly between the anchors
+    assert shift == pytest.approx(linear_creep(rise), abs=1e-3)
+    assert data.rise == pytest.approx(rise + linear_creep(rise), abs=1e-3)
+    assert data.stepped[100] == pytest.approx(first_edge.stepped[100] + linear_creep(rise[100]),
+                                              abs=1e-3)
+    assert data.fall == pytest.approx(first_edge.fall)
+    assert cell.largest_creep(first_edge, anchors) == pytest.approx(linear_creep(rise[0]),
+                                                                     abs=1e-3)
+
+    # Every delay above the minimum grows by 5 %, so code 152 leaves the 160 ps window
+    assert cell.span(data.rise) == pytest.approx(1.05 * cell.span(rise), abs=1e-3)
+    assert cell.max_step(data.rise, 160) == pytest.approx(1.05 * 4.2, abs=1e-3)
+    assert cell.code5_margin(data.rise, 200) == pytest.approx(1.05 * (55 * 1.5 + 2.7), abs=1e-3)
+    assert cell.supply_slope(data) == pytest.approx(cell.supply_slope(first_edge))
+
+
+def test_creep_is_linear_in_delay_between_anchors(tmp_path):
+    rise = delays(LOW_END)
+    periodic = rise.copy()
+    periodic[128] += 4.0
+    periodic[192] += 2.0
+    anchors = anchors_of(tmp_path, rise, periodic)
+    shift = cell.creep(sweep_of(rise), anchors)
+    fraction = (rise[160] - rise[192]) / (rise[128] - rise[192])
+    assert shift[160] == pytest.approx(2.0 + 2.0 * fraction, abs=1e-3)
+    assert shift[150] > 2.0 + 2.0 * 42 / 64     # the 3.1 ps step at code 152 counts as two codes
+    assert shift[60] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settling_beyond_the_limit_fails(tmp_path):
+    rise = delays(LOW_END)
+    cell.check_settled(anchors_of(tmp_path, rise, rise + 3, settle=0.2))
+    anchors = anchors_of(tmp_path, rise, rise + 3, settle=0.25)
+    assert cell.largest_settle(anchors) == pytest.approx(0.25)
+    with pytest.raises(MeasureError, match="not periodic"):
+        cell.check_settled(anchors)
+
+
+def good_anchor_rows():
+    rise = delays(LOW_END)
+    return anchor_text(rise, rise + 3).splitlines()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda rows: [row for row in rows if not row.startswith("48 ")], "anchor codes missing"),
+    (lambda rows: [row for row in rows if not row.startswith("200 ")], "anchor codes missing"),
+    (lambda rows: rows + [rows[3]], "twice"),
+    (lambda rows: rows[:3] + [rows[3].replace(" 1.2 ", " 1.21 ")] + rows[4:], "supply"),
+    (lambda rows: rows[:3] + ["32 1.2 failed failed failed"] + rows[4:], "non-numeric"),
+    (lambda rows: rows[:3] + ["32 1.2 -1 400 0.1"] + rows[4:], "negative"),
+    (lambda rows: rows[:3] + ["32.5 1.2 400 403 0.1"] + rows[4:], "whole numbers"),
+    (lambda rows: [row.rsplit(" ", 1)[0] for row in rows], "settle_ps"),
+    (lambda rows: rows[:1], "no data rows"),
+])
+def test_garbled_anchor_file_fails(tmp_path, edit, message):
+    path = tmp_path / "anchors.txt"
+    path.write_text("\n".join(edit(good_anchor_rows())) + "\n")
+    with pytest.raises(MeasureError, match=message):
+        cell.read_anchors(path, 1.2, (200,))
+
+
+def test_anchor_from_another_run_fails(tmp_path):
+    rise = delays(LOW_END)
+    first = rise.copy()
+    first[80] += 0.8
+    path = tmp_path / "anchors.txt"
+    lines = anchor_text(first, rise + 3).splitlines()
+    path.write_text("\n".join(lines) + "\n")
+    anchors = cell.read_anchors(path, 1.2, (200,))
+    with pytest.raises(MeasureError, match="anchor code 80"):
+        cell.creep(sweep_of(rise), anchors)
+
+
+@pytest.mark.parametrize("garble", ["remove", "failed"])
+def test_post_without_good_anchors_fails(cases, tmp_path, garble):
+    folder = tmp_path / "cell"
+    shutil.copytree(cases / "cell", folder)
+    anchors = folder / "anchors.txt"
+    if garble == "remove":
+        anchors.unlink()
+    else:
+        rows = anchors.read_text().splitlines()
+        rows[2] = " ".join(rows[2].split()[:2] + ["failed"] * 3)
+        anchors.write_text("\n".join(rows) + "\n")
+    result = run_post("cell", folder, "--codes", str(folder / "codes.inc"))
+    assert result.returncode != 0
+    assert "anchors.txt" in result.stderr
+    assert "span_ps" not in result.figures

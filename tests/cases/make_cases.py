@@ -28,6 +28,12 @@ FALL_DIP = (40, -7.8)
 SLOPE_PS = 1.2
 SLOPE_EXCEPTIONS_PS = {8: 9.0, 120: 3.0, 252: -3.5}
 
+# Anchors: the same 3.5 ps creep at every anchor and code5 (200), so the figures stay those
+# of the first edges, and a last-period change of up to 0.12 ps
+ANCHOR_CODES = [0, 16, 32, 48, 80, 128, 192, 200, 255]
+CREEP_PS = 3.5
+SETTLE_PS = [0.12, 0.1, 0.08, 0.07, 0.06, 0.05, 0.04, 0.04, 0.03]
+
 # Jitter: flat buffer and cell densities and a 1/f output, 20 points a decade
 NOISE_FREQUENCY = np.logspace(3, 10, 141)
 NOISE_DENSITY = {
@@ -45,13 +51,22 @@ def cell_case():
     fall[FALL_DIP[0]] += FALL_DIP[1]
     stepped = {code: rise[code] + SLOPE_EXCEPTIONS_PS.get(code, SLOPE_PS)
                for code in list(range(0, 256, 4)) + [255]}
-    return cell_text(rise, fall, stepped)
+    return cell_text(rise, fall, stepped), anchor_text(rise)
+
+
+def anchor_text(rise, vdd=1.2):
+    lines = ["code vdd first_ps periodic_ps settle_ps"]
+    lines += [f"{code} {vdd:g} {rise[code]:.4f} {rise[code] + CREEP_PS:.4f} {settle:.4f}"
+              for code, settle in zip(ANCHOR_CODES, SETTLE_PS)]
+    return "\n".join(lines) + "\n"
 
 
 def main():
     columns = sweep_columns(EDGES_PS, OFFSETS_PS, DELAYS_PS)
     write_table(HERE / "sweep" / "sweep.txt", columns)
-    (HERE / "cell" / "cell.txt").write_text(cell_case())
+    cell_rows, anchor_rows = cell_case()
+    (HERE / "cell" / "cell.txt").write_text(cell_rows)
+    (HERE / "cell" / "anchors.txt").write_text(anchor_rows)
     for stage, density in NOISE_DENSITY.items():
         write_table(HERE / "jitter" / f"noise_{stage}.txt",
                     {"frequency": NOISE_FREQUENCY, "onoise_spectrum": density}, "{:.8e}")

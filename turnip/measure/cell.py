@@ -13,6 +13,9 @@ SUPPLY_TOLERANCE = 20e-6      # V, for supplies printed with few digits
 STEPPED_CODES = tuple(range(0, CODES, 4)) + (CODES - 1,)
 SPAN_WINDOW_PS = 160.0
 CAL_WINDOW_PS = 260.0
+ANCHOR_CODES = (0, 16, 32, 48, 80, 128, 192, 255)    # and code5
+SETTLE_LIMIT_PS = 0.2         # last-period change that counts as periodic
+FIRST_EDGE_TOLERANCE_PS = 0.5  # anchor run against the sweep, same code and supply
 
 
 @dataclass
@@ -66,6 +69,85 @@ def read_cell(path, vdd):
                            f"{vdd + SUPPLY_STEP:g} V (first {absent[0]})")
 
     return CellSweep(rise=rise, fall=fall, stepped=stepped, vdd=vdd)
+
+
+@dataclass
+class Anchors:
+    """Anchor codes run into the periodic state, sorted by code."""
+
+    codes: np.ndarray
+    first: np.ndarray         # first rising delay (ps) of the anchor's own run
+    periodic: np.ndarray      # rising delay (ps) in the last period
+    settle: np.ndarray        # change (ps) from the period before the last
+
+
+def read_anchors(path, vdd, extra=()):
+    """Read anchors.txt and check it holds each of ANCHOR_CODES and extra once, at vdd."""
+    columns = read_table(path, ("code", "vdd", "first_ps", "periodic_ps", "settle_ps"))
+    codes = columns["code"]
+    if np.any(np.abs(codes - np.round(codes)) > 1e-9) or np.any((codes < 0) | (codes >= CODES)):
+        raise MeasureError(f"{path}: codes must be whole numbers from 0 to {CODES - 1}")
+    codes = np.round(codes).astype(int)
+    stray = np.abs(columns["vdd"] - vdd) > SUPPLY_TOLERANCE
+    if np.any(stray):
+        raise MeasureError(f"{path}: anchor supply {columns['vdd'][stray][0]:g} V is not {vdd:g} V")
+    if np.any(columns["first_ps"] <= 0) or np.any(columns["periodic_ps"] <= 0):
+        raise MeasureError(f"{path}: a delay is zero or negative, so a crossing was not found")
+    if np.any(columns["settle_ps"] < 0):
+        raise MeasureError(f"{path}: a settling change is negative")
+
+    unique, counts = np.unique(codes, return_counts=True)
+    if np.any(counts > 1):
+        raise MeasureError(f"{path}: anchor code {unique[counts > 1][0]} appears twice")
+    wanted = set(ANCHOR_CODES) | {int(code) for code in extra}
+    absent = sorted(wanted - set(unique.tolist()))
+    if absent:
+        raise MeasureError(f"{path}: {len(absent)} anchor codes missing (first {absent[0]})")
+
+    order = np.argsort(codes)
+    return Anchors(codes=codes[order], first=columns["first_ps"][order],
+                   periodic=columns["periodic_ps"][order], settle=columns["settle_ps"][order])
+
+
+def largest_settle(anchors):
+    return float(np.max(anchors.settle))
+
+
+def check_settled(anchors):
+    """Fail unless every anchor moved less than SETTLE_LIMIT_PS over its last period."""
+    worst = int(np.argmax(anchors.settle))
+    if anchors.settle[worst] > SETTLE_LIMIT_PS:
+        raise MeasureError(f"anchor code {anchors.codes[worst]} still moved "
+                           f"{anchors.settle[worst]:.3g} ps in its last period "
+                           f"(limit {SETTLE_LIMIT_PS:g} ps), so it is not periodic")
+
+
+def creep(cell, anchors):
+    """Creep (ps) of every code: periodic minus first-edge delay at the anchors, linear in
+    the first-edge delay between them and held at the end values beyond them."""
+    swept = cell.rise[anchors.codes]
+    apart = np.abs(anchors.first - swept)
+    if np.any(apart > FIRST_EDGE_TOLERANCE_PS):
+        worst = int(np.argmax(apart))
+        raise MeasureError(f"anchor code {anchors.codes[worst]}: first edge "
+                           f"{anchors.first[worst]:.4g} ps against {swept[worst]:.4g} ps in the "
+                           f"sweep, more than {FIRST_EDGE_TOLERANCE_PS:g} ps apart")
+    order = np.argsort(swept)
+    if np.any(np.diff(swept[order]) <= 0):
+        raise MeasureError("two anchor codes have the same first-edge delay")
+    shift = anchors.periodic - swept
+    return np.interp(cell.rise, swept[order], shift[order])
+
+
+def largest_creep(cell, anchors):
+    shift = anchors.periodic - cell.rise[anchors.codes]
+    return float(shift[np.argmax(np.abs(shift))])
+
+
+def corrected(cell, shift):
+    """The sweep with the creep added to the rising delays at both supplies."""
+    stepped = {code: delay + shift[code] for code, delay in cell.stepped.items()}
+    return CellSweep(rise=cell.rise + shift, fall=cell.fall, stepped=stepped, vdd=cell.vdd)
 
 
 def span(rise):
