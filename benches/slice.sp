@@ -95,6 +95,32 @@ foreach code 0 255
   destroy all
 end
 
+* CARRY STEPS
+* One edge from the operating point at each side of six carries in the calibrated
+* window. The periodic creep is smooth in the code, so a step between neighbours needs no
+* periodic run.
+echo "code delay_ps" > carry.txt
+foreach code 71 72 79 80 95 96 127 128 159 160 191 192
+  let bit_index = 0
+  while bit_index < 8
+    let level = 2 * half * (floor($code / 2^bit_index) - 2 * floor($code / 2^(bit_index + 1)))
+    alter vcode$&bit_index dc = $&level
+    let bit_index = bit_index + 1
+  end
+  tran 10p 1.25n
+
+  let first = -1
+  meas tran first trig v(phase) val=$&half rise=1 targ v(xslice.out) val=$&half rise=1 >> meas.log
+  if first > 0
+    let first_ps = first * 1e12
+    echo "$code $&first_ps" >> carry.txt
+  else
+    echo "$code failed" >> carry.txt
+  end
+  setplot const
+  destroy all
+end
+
 rusage time
 quit
 .endc

@@ -29,13 +29,43 @@ def read_delays(path):
     return delays
 
 
+def read_carries(path):
+    """Single-edge delay by code from carry.txt, in pairs of a carry's two sides."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    delays = {}
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: unreadable line '{line}'")
+        try:
+            delays[int(words[0])] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: code {words[0]} has no delay") from None
+    carries = [code for code in delays if code - 1 in delays]
+    if not carries:
+        raise MeasureError(f"{path}: no carry with both of its codes")
+    lone = [code for code in delays if code not in carries and code + 1 not in delays]
+    if lone:
+        raise MeasureError(f"{path}: codes {lone} have no neighbour")
+    return delays, sorted(carries)
+
+
+def carry_step(path):
+    """Largest delay change across a carry (ps), either sign."""
+    delays, carries = read_carries(path)
+    return max(abs(delays[code - 1] - delays[code]) for code in carries)
+
+
 def measure(report, folder, vdd):
     report.add_run(folder)
-    delays = read_delays(folder / "slice.txt")
-    report.figure("delay0_ps", delays[0][0])
-    report.figure("delay255_ps", delays[255][0])
-    report.figure("span_ps", delays[0][0] - delays[255][0])
-    report.figure("settle_ps", max(abs(last - previous) for last, previous in delays.values()))
+    delays = report.attempt("slice.txt", read_delays, folder / "slice.txt")
+    if delays is not None:
+        report.figure("delay0_ps", delays[0][0])
+        report.figure("delay255_ps", delays[255][0])
+        report.figure("span_ps", delays[0][0] - delays[255][0])
+        report.figure("settle_ps", max(abs(last - previous) for last, previous in delays.values()))
+    report.add("carry_step_ps", carry_step, folder / "carry.txt")
 
 
 if __name__ == "__main__":

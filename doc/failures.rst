@@ -67,6 +67,50 @@ Cell bench against the running channel
    tt (``signoff run`` at commit d59e4f2). The hand-set codes were moved for the running
    channel (see the datasheet), and the cell bench is still to be made periodic.
 
+Mirror gain of 3 and the mirror capacitor
+   For power the starving mirror went to a gain of 3 (a 5/1 um diode against the 15/1 um
+   starving device) with a 0.2 uA DAC unit. Without the 1 pF MIM on the mirror gate the
+   node settled within a period, but the DAC and mirror noise on it was no longer filtered
+   and the jitter bench read 1.64 ps at slow_cold (schematic, run ``jitter_sc`` of the
+   power work). With the 1 pF back it read 1.38 ps, and the periodic creep of the gate came
+   back with it.
+
+Load-bias creep
+   The detector's load copy first ran its bias branch at a sixteenth of the load current.
+   Its gate node is kicked on every edge like the mirror gate, and the code-0 delay crept by
+   83 ps over ten periods without settling. At a quarter of the load current it settles in
+   about five periods, for about 0.1 mW. A 0.25 um load copy instead raised the detector's
+   jitter from 0.71 to 0.92 ps at tt and was dropped.
+
+Stepped codes in one transient
+   A cell bench that changed the code every period read code 127 at 151 ps against about
+   288 ps. Switching a bit disturbs vbp, which recovers over tens of nanoseconds. Every code
+   now starts from its own operating point.
+
+Supply stepped inside the transient
+   One period after a 10 mV supply step the delays read 7 to 10 ps off. The stepped supply
+   gets its own operating point.
+
+Dummy cells on the late net
+   With iin tied low, a dummy cell's switch source floated and its input took 1.5 fF less
+   than a running cell at slow_cold. A dummy whose switch drained a node of its own took
+   3.7 fF more and slowed the late net's edge to 40 ps. The load block ``cell_load`` has the
+   cell's input gates with their channels tied to the rails. It takes 13.7 fF against a
+   running cell's 13.1 fF, and the late net's crossings at the cells sit 0.62 to 0.72 ps
+   after the early net's at the three corners.
+
+Code-dependent flip-flop offset in the sweep
+   With codes 145, 99, 68, 46 and 145 taken from the cell delays, the sweep read bins of 55,
+   55, 55 and 35 ps at tt. A cell at a low code gives a slower output edge, and the
+   flip-flop then decides later. The hand-set codes were moved for the running channel.
+
+Detector noise on the drawn slice
+   The jitter bench read 2.30 ps at tt and 3.70 ps at slow_cold on the extracted slice,
+   against 1.04 ps at tt on the schematic (``signoff sim signoff/turnip.toml jitter`` at
+   commit 69abd77 with the slice's layout key). The detector stage accounts for it: its
+   output noise in the held-trip state has a tenfold peak near 100 MHz that the schematic
+   does not show, while the out node's slew is about the same.
+
 Bias mirror
 -----------
 
@@ -112,7 +156,35 @@ Slow decision near an edge
    1155 ps at slow_cold (at commit d59e4f2), after the hit had fallen. With the hit high for
    40 % of its period it was 988 ps at slow_cold (``make sweep-duty`` at commit d59e4f2).
    The inputs cross while the latch evaluates, and the drain bridge lets it resolve late
-   instead of stalling. A falling-edge capture can then read an unsettled bit. Not fixed yet.
+   instead of stalling. A falling-edge capture can then read an unsettled bit. With a
+   stronger output keeper, the window of hit distances within which therm is not within
+   10 % of a rail 600 ps after the hit is at most 0.7 ps at code 161 and 1.0 ps at code 29
+   at slow_cold, with the slice's own edges (``flop_slice`` bench, see the next note).
+
+Precharge sets therm
+   After a hit close to an edge, the latch nodes rising during precharge carried the
+   latch's lean into q: with the first keeper (0.3/0.2 um), a therm at 0.095 V, 0.3 ps from
+   the edge, was pulled to 0.96 V during precharge at slow_cold. A 0.8/0.13 um keeper holds
+   q through precharge outside a window of at most 1 ps. A pull-down-only, clock-gated output
+   latch left q at mid-rail over 0.3 ps either side and took 274 ps to the rail, and was
+   dropped. Cutting the output drivers before precharge starts would close the window, and
+   is not built.
+
+Regeneration at slow_cold
+   A hit within about 0.3 ps of the decision point leaves the latch balanced for the whole
+   high time at slow_cold, with a regeneration time constant of 100 to 125 ps. Both latch
+   nodes then sit near 0.5 V, where the NMOS and PMOS are at threshold at 1.08 V. Doubling
+   the latch widths gave 125 ps against 130 to 170 ps, too little for its offset cost.
+
+Clock to rail with the slice's edges
+   With the slice's own edges (out pulled up by the DAC copy, 3.5 to 5.7 V/ns at slow_cold),
+   a hit 10 ps from the decision point reaches full rail 279 to 291 ps after the clock, over
+   the 250 ps budget. The sharp-edged flop bench reads 226 ps. Not met.
+
+Pair noise with a free latch
+   ``.noise`` with the clock high and the latch free read 12.7 ps for the pair, because the
+   latch has almost no gain at that point. The pair is estimated with both latch nodes held
+   at the rail.
 
 Hit tree
 --------
@@ -123,6 +195,34 @@ Slow leaf edges
    branches became a spine (saving about 20 fF, with 0.16 ps of RC skew between leaves) and
    the driver was resized. The edge is now 28.0 ps.
 
+Slice layout
+------------
+
+No code-0 edge on the first drawing
+   The first drawing followed the delay cell of the first channel while the bias mirror had
+   already lowered the DAC unit current, so the ramp never reached the trip. It was redrawn
+   to the current netlist.
+
+Wiring on the ramp and out nodes
+   The drawn ramp node had 18.4 fF of wiring and out 33.8 fF, 6.2 fF of it from the b4 port
+   trunk running beside out to the slice edge. The code-0 ramp then outlasted the 800 ps
+   half period. Port trunks now stop inside the slice, the ramp and detector devices are
+   stacked, and the flip-flop's first inverters sit in the delay-cell rows. Ramp and out then
+   carry 6.5 and 7.0 fF.
+
+Metal1 area on narrow devices
+   Contact strips on 0.3 um devices were 0.26 by 0.30 um, under the 0.09 um2 minimum
+   (M1.d, 11 places). Strips are at least 0.4 um long.
+
+Magic exits 0 on a script error
+   ``make layout`` could pass with a broken script, because Magic exits with status 0 after
+   a Tcl error. The script catches errors and exits 1.
+
+Signoff row on the schematic
+   Listing the bench's fixtures (phase buffer, bias mirror, load cells) as cells without a
+   layout made the slice row count as met on the schematic. The slice bench now reads them by
+   ``.include``.
+
 Channel
 -------
 
@@ -132,5 +232,8 @@ Power over the limit
    over the 2 mW limit. Five times one cell's current in the slice
    bench puts the delay cells at about 0.70 mW, and the DAC currents at these codes put the
    mirror with five DACs at about 0.62 mW. The phase buffers, hit tree and flip-flops take
-   the rest. A lower DAC unit current with a smaller ramp capacitor is the next
-   step. Not met yet.
+   the rest. The DAC unit current went from 0.5 to 0.2 uA through the bias mirror's ratio
+   (100 reference units for the same 20 uA), the starving mirror's gain from 1.5 to 3, and
+   the ramp capacitor from 48 to 34 fF. The sweep then read 1.82 mW at tt (schematic, codes
+   145, 103, 73, 52 and 145, run ``sweep_tt_final`` of the power work, uncommitted tree
+   after commit b37d054), under the limit but above the 1.6 mW that was aimed at.
