@@ -8,8 +8,11 @@ TURNIP channel sweep: hand-set codes, hit sliding 5 ps a cycle across the five e
 * hit_duty is the share of the hit period that the hit pin is high.
 .param period = 1.6n
 .param step = 5p
-.param hit_start = 220p
-.param hit_stop = 700p
+* The window holds the five edges with 50 ps to spare at each locked corner, which the
+* supply names here. Edges sit at 422 to 622 ps at tt, 491 to 690 ps at slow_cold and 379
+* to 579 ps at fast_hot (extracted slice, codes of 145, 110, 83, 63 and 145).
+.param hit_start = {vdd < 1.14 ? 440p : (vdd > 1.26 ? 325p : 370p)}
+.param hit_stop = {hit_start + 305p}
 .param cycles = {floor((hit_stop - hit_start) / step) + 1}
 .param t_first = 3.2n
 .param hit_duty = 0.5
