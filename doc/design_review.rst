@@ -116,3 +116,96 @@ listed in ``signoff/pending``.
      - flop bench precharge with 640 ps of low time; ``make sweep-duty`` runs the channel at
        both limits at slow_cold (codes correct at both, therm settling open); half-cycle
        timing in the flow (later)
+
+Review of the first channel
+---------------------------
+
+The landed schematic, its benches and notes were read again as at a design review, after the
+first channel worked at the three corners. Each finding below was repaired at its cause or is
+listed in ``signoff/pending`` with its figure. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 27 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Power is 2.29 mW at tt against 2 mW. The mirror and five DACs take about 0.62 mW of
+       static current and the cells 0.70 mW. The drivers' own supply hides the charge of
+       the phase and hit pins.
+     - serious
+     - DAC unit current from 0.5 to 0.2 uA through the bias mirror's ratio (same unit
+       area), starving-mirror gain from 1.5 to 3, ramp capacitor from 48 to 34 fF. Pin
+       capacitance measured and given in the datasheet (hit pin 44 fF at tt, not under
+       30 fF as a comment said). The schematic then draws 1.82 mW, but the drawn slice's
+       wiring raises it to 2.27 mW, so the row is still open.
+     - power row (pending with its figure); pins bench
+   * - C2
+     - The cell bench times one edge from the operating point, while in the channel the
+       starving mirror's gate is kicked on every edge and low codes settle up to 16 ps
+       later.
+     - serious
+     - The mirror gate's capacitor was removed to let the kick die within a period, then
+       put back because jitter rose to 1.64 ps. The cell bench times each code's first edge
+       and adds the periodic creep measured at anchor codes. The cell bench against the
+       sweep's edges within 2 ps is not shown yet.
+     - cell bench (periodic anchors); ``cell_bench_periodic`` in ``signoff/pending``
+   * - C3
+     - A hit a few ps before an edge leaves therm settling up to 1155 ps after the hit,
+       decided by the precharge. The flop bench's sharp edges hide an offset near 2 ps that
+       the slice's own edges give.
+     - moderate
+     - Stronger output keeper, so therm holds through precharge. A slice bench gives the
+       window (at most 1.0 ps at slow_cold), the regeneration time constant (100 to 124 ps)
+       and the offset with the slice's edges at both ends of the calibrated window.
+     - ``flop_slice`` bench; offset sigma and clock-to-rail listed in ``signoff/pending``
+   * - C4
+     - The jitter estimate skips the flop's two input inverters, holds cell 4 at the tt
+       code, and adds the ramp and detector as independent although they share the mirror
+       gate's noise.
+     - serious
+     - Both input inverters on each side and the pair are counted. Cell 4 is searched to the
+       top of its 260 ps window at each corner. The shared part is found with the mirror
+       gate shorted to AC ground and added linearly.
+     - jitter row (pending on the drawn slice with its figure)
+   * - C5
+     - The sweep's flip-flops take therm on the rising edge of hit_clk, the edge the sense
+       flops decide on, while the logic registers it on the falling edge.
+     - moderate
+     - The capture flip-flops are clocked through a kit inverter on hit_clk, as a synthesised
+       falling-edge register is.
+     - sweep bench
+   * - C6
+     - Dummy cells and bench loads with iin tied low take less charge from the phase net
+       than running cells.
+     - moderate
+     - A load block with the cell's input gates, channels tied to their rails. The late
+       net's crossing sits 0.62 to 0.72 ps after the early net's at the three corners.
+     - pins bench at the three corners and the crossings
+   * - C7
+     - No figure shows the DAC's saturation margin at code 255 or the starving device's at
+       its trip at slow_cold.
+     - moderate
+     - Operating-point table in the datasheet. The DAC source keeps 103 mV and the cascode
+       111 mV at slow_cold.
+     - op bench at the three corners and the crossings
+   * - C8
+     - CI took about 100 CPU minutes with a third of the specification built.
+     - serious
+     - The extracted slice's parallel fingers are folded into instances with m (3.3 times
+       faster, delays within 0.35 ps). Sweep window per corner, five edges with 50 ps to
+       spare. The DAC fault moved to a short slice bench. Looser tolerances were measured
+       and refused. Costs are in the run cost note.
+     - run cost note; the CI run
+   * - C9
+     - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
+       because a missed row made ``signoff sim`` exit non-zero, and the plot needed a
+       package that only CI installed.
+     - serious
+     - ``make sweep`` makes its own venv, prints a line each minute, prints the edges and
+       writes the plot whatever the rows say, then exits with the simulation's status.
+     - ``tests/test_sweep_job.py`` on a committed sweep record
