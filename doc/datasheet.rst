@@ -8,12 +8,17 @@ the hit record which delayed phases rose before it, as a thermometer code. The c
 IHP SG13G2 with sg13_lv devices only, for a supply of 1.08 to 1.32 V and a junction
 temperature of 0 to 100 C.
 
-Every figure below is from the schematic with estimated wire loads and junction areas. The
-slice is not drawn yet, and the calibration logic and its model are not built yet, so the
-codes are set by hand.
+One slice (a delay cell, its DAC and its flip-flop) is drawn, DRC and LVS clean, and its
+extracted netlist stands in all five slice positions of the channel benches. The phase
+buffers, bias mirror and hit tree are schematics with estimated wire loads, sized from the
+drawn slice's 28 um pitch. Each table says whether its figures are extracted or schematic.
+The calibration logic and its model are not built yet, so the codes are set by hand.
 
 Ports
 -----
+
+Pin capacitance is the charge drawn from the pin's driver over one rising and falling edge,
+divided by the swing (``pins`` bench in ``benches/blocks.toml``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -21,33 +26,43 @@ Ports
    * - Port
      - Direction
      - Description
+     - Capacitance at tt (slow_cold, fast_hot)
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
+     -
    * - phase_early
      - input
      - DLL phase, 625 MHz, rail to rail
+     - 26.7 fF (25.2, 28.1)
    * - phase_late
      - input
      - the same phase 200 ps later
+     - 26.7 fF (25.2, 28.1)
    * - hit
      - input
      - hit clock up to 625 MHz, high for 40 to 60 % of its period (see below)
+     - 44.0 fF (41.4, 46.5)
    * - ibias
      - input
      - 20 uA drawn out of the pin by the reference
+     -
    * - code1_0 to code4_7
      - input
      - 8-bit codes of cells 1 to 4, bit 0 the LSB
+     -
    * - code5_0 to code5_7
      - input
      - fixed 8-bit code of the fifth cell, from pins
+     -
    * - therm0 to therm4
      - output
      - therm(k-1) is 1 when sub-phase k rose before the hit
+     -
    * - hit_clk
      - output
      - buffered hit for the calibration logic
+     -
 
 Hit requirements
 ----------------
@@ -64,157 +79,156 @@ from the same reference lands on only 64 phases, 25 ps apart.
 Channel performance
 -------------------
 
-The channel sweep runs the whole channel with the hand-set codes while the hit slides 5 ps a
-cycle from 220 to 640 ps after the early phase. Bins are counted per cell (hits with that
-cell's bit set and therm4 clear), so an out-of-order code cannot move a bin. The bin widths
-are quantised to the 5 ps step.
+The channel sweep runs the whole channel with the hand-set codes (145, 116, 93, 75 and 145)
+while the hit slides 5 ps a cycle across a window that holds the five edges with 50 ps to
+spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear), so they
+are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
+hit_clk, as the calibration logic will capture it.
 
-Figures from ``signoff run signoff/turnip.toml`` at commit 5edfe1d (schematic).
+@SWEEP@
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - Code errors (codes)
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Bins 1 to 4 (ps)
-     - 45, 50, 50, 55
-     - 30, 40, 40, 90
-     - 45, 50, 50, 55
-     -
-   * - Power, a hit every cycle (mW)
-     - 2.29
-     - 1.81
-     - 2.85
-     - 2 at tt
-   * - Latest therm crossing after the hit pin (ps)
-     - 849
-     - 831
-     - 197
-     -
-
-The last row is the largest time from a hit's rising edge at the pin to a therm output
-crossing mid-supply. It comes from the hit closest before an edge, and at tt and slow_cold it
-lies past the hit's 802 ps high time (see Open items).
-
-The channel was also run at slow_cold with the hit high for 40 and 60 % of its period
-(``make sweep-duty`` at commit d59e4f2, with that commit's codes 145, 100, 70, 48 and 145).
-The codes were correct at both, with bins of 45, 50, 50 and 55 ps and 45, 50, 55 and 50 ps,
-and therm crossed at most 988 ps and 468 ps after the hit pin.
-
-The codes were set by hand at tt (code1 to code5 = 145, 109, 82, 61, 145). At the other
-corners the same codes leave the bins open but uneven, which is what calibration is for.
-
-.. image:: sweep_codes_tt.png
+The hand-set codes are one group for the three corners. The drawn slice spreads bins 1 to 3
+about 1.3 times wider at slow_cold than at fast_hot, while edges 1 and 5 stay 200 ps apart,
+so the codes aim at bins of about 45, 45, 45 and 65 ps at tt. Calibration is what brings
+every bin to 50 ps.
 
 Delay cell
 ----------
 
 Each cell is a current-starved stage whose pull-down mirrors its DAC current with a gain of
-1.5 into a 48 fF ramp node. A detector with an NMOS-threshold trip turns the ramp into the
+3 into a 34 fF ramp node. A detector with an NMOS-threshold trip turns the ramp into the
 rising sub-phase, and the falling phase resets it directly. The DAC has a fixed base of 96
-units of 0.5 uA and eight binary bits (1 to 128 units), each a cascoded PMOS source with a
-PMOS switch.
+units of 0.2 uA and eight binary bits (1 to 128 units), each a cascoded PMOS source with a
+PMOS switch. The starving mirror's gate carries a 1 pF MIM capacitor, which filters the DAC
+and mirror noise.
 
-Figures from ``signoff run signoff/turnip.toml`` at commit 5edfe1d (schematic). Delays are
-rising-edge delays from the phase pin, one edge from the operating point for each code.
+The cell bench runs one slice (extracted) behind a phase buffer. Every code starts from its
+operating point and its first edge is timed. A few anchor codes are also run until the edge
+repeats within 0.2 ps, and their creep (the periodic delay less the first edge) is
+interpolated over the code and added, so the delays below are those of the running state.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow_cold
-     - fast_hot
-     - Limit
-   * - Span above the minimum (ps)
-     - 405
-     - 364
-     - 419
-     - at least 160
-   * - Largest step within 160 ps of the minimum (ps)
-     - 1.87
-     - 2.01
-     - 1.79
-     - at most 6
-   * - Largest step within 260 ps of the minimum (ps)
-     - 3.21
-     - 3.60
-     - 3.05
-     -
-   * - Supply slope over the 260 ps window (ps/mV)
-     - 0.284
-     - 0.299
-     - 0.295
-     - at most 0.4
-   * - D(code5) above the minimum (ps)
-     - 67
-     - 52
-     - 73
-     - at least 50 (design)
-   * - Falling edge shift over all codes (ps)
-     - 5.0
-     - 5.4
-     - 7.2
-     -
+@CELL@
 
 .. image:: cell_delay.png
+
+The slice bench (``signoff/slice.toml``) runs the extracted slice alone for sixteen phase
+periods at codes 0 and 255, and one edge on each side of six DAC carries in the calibrated
+window.
+
+@SLICE@
 
 Jitter
 ------
 
 The jitter of the cell 4 path is an estimate from .noise over edge slew. ngspice has no
 periodic noise analysis, so each stage is held in the state it is in during its edge: plain
-stages with the input held where the output is at mid-swing, and the starved stage with the
+inverters with the input held where the output is at mid-swing, and the starved stage with the
 phase high and the ramp node held at the detector's trip, its noise current weighted by the
-ramp window and divided by the ramp current. Noise counts from 1 kHz to 10 GHz.
+ramp window and divided by the ramp current. The path runs through the phase buffer, the
+starved ramp, the detector, the complement, both input inverters of the flip-flop on each
+side, and the pair. Cell 4 is set to the code that puts it at the top of its 260 ps
+calibrated window at each corner, which bounds every calibrated code. The DAC and mirror noise
+on the starving mirror's gate moves both the ramp and the detector, so that shared part is
+added linearly and the rest as a root sum of squares. Noise counts from 1 kHz to 10 GHz.
 
-Figures from ``signoff run signoff/turnip.toml`` at commit 5edfe1d (schematic, cell 4 at
-code 61), in ps rms.
+@JITTER@
+
+Sense flip-flop
+---------------
+
+The flip-flop was run with the slice's own edges (``flop_slice`` bench, schematic slice at
+slow_cold, out pulled up by the DAC copy), at the two ends of the calibrated window.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage
+   * - Figure at slow_cold
+     - Code 161 (50 ps above the minimum)
+     - Code 29 (260 ps above)
+     - Budget
+   * - out slew (V/ns)
+     - 5.71
+     - 3.55
+     -
+   * - Offset after the out and outb crossing (ps)
+     - 64.8
+     - 76.2
+     -
+   * - Regeneration time constant (ps)
+     - 99.9
+     - 123.5
+     -
+   * - Window of hit distances with therm not within 10 % of a rail 600 ps after the hit (ps)
+     - 0.7 or less
+     - 1.0 or less
+     - 1
+   * - Clock to full rail, hit 10 ps from the decision point (ps)
+     - 278.9
+     - 290.8
+     - 250
+   * - Kickback on the cell edge (ps)
+     - 0.15
+     - 0.002
+     - 1
+
+Calibration and measurement count hits inside the window, which is at most 1 ps wide. The
+offset moves by about 11 ps over the calibrated window, because the out edge slows at low
+codes. Calibration absorbs it, but the model needs an offset for each code.
+
+With sharp input edges (``flop`` bench) the flip-flop reaches the rail 225.7 ps after the clock
+at slow_cold and precharges in 246.8 ps.
+
+Operating points
+----------------
+
+Vds - Vdsat in mV, with the DAC at code 255 and the ramp held at the detector's trip (``op``
+bench, schematic). The switches work in triode by design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
      - tt
      - slow_cold
      - fast_hot
-   * - Phase buffer, first inverter
-     - 0.04
-     - 0.05
-     - 0.03
-   * - Phase buffer, second inverter
-     - 0.03
-     - 0.05
-     - 0.02
-   * - Starved ramp
-     - 0.41
-     - 0.38
-     - 0.43
-   * - Detector (out)
-     - 0.71
-     - 0.88
-     - 0.57
-   * - Complement (outb)
-     - 0.19
-     - 0.22
-     - 0.20
-   * - Path, root sum of squares (limit 1.5)
-     - 0.84
-     - 0.99
-     - 0.74
+   * - DAC source
+     - 118
+     - 103
+     - 140
+   * - DAC cascode
+     - 256
+     - 111
+     - 356
+   * - DAC switch
+     - -113
+     - -76
+     - -181
+   * - Mirror diode
+     - 268
+     - 329
+     - 178
+   * - Starving device
+     - 186
+     - 73
+     - 204
+   * - Reference source
+     - 117
+     - 103
+     - 127
+   * - Reference cascode
+     - 67
+     - 112
+     - -86
 
-Blocks
-------
+The reference cascode is in triode at fast_hot, where 0.2 uA units leave 0.36 V across the
+reference stack. The unit current moves by under 1 %. At the crossing of ss, 1.08 V and
+100 C the DAC cascode keeps only 34 mV (see the crossed-corner note).
 
-Block benches (``make blocks``, commit 5edfe1d):
+Mismatch
+--------
+
+Figures from ``make mismatch`` (fixed seeds, samples 1 to N, schematic), at the tree of
+commit b37d054.
 
 .. list-table::
    :header-rows: 1
@@ -222,51 +236,48 @@ Block benches (``make blocks``, commit 5edfe1d):
    * - Figure
      - tt
      - slow_cold
-     - fast_hot
-     - Budget
-   * - Sense flop clock to q, 50 % (ps)
-     - 114.7
-     - 189.0
-     - 83.8
-     -
-   * - Sense flop clock to full rail, 90 % (ps)
-     - 136.0
-     - 215.7
-     - 101.4
-     - 250
-   * - Sense flop precharge (ps)
-     - 180.2
-     - 246.5
-     - 140.0
-     - 640
-   * - Sense flop kickback on the cell edge (ps)
-     - 0.19
-     - 0.12
-     - 0.01
-     - 1
-   * - Sense flop memory of the last decision (ps)
-     - 0.36
-     - 0.97
-     - 0.24
-     -
-   * - Hit tree leaf edge, 20 to 80 % (ps)
-     - 20.8
-     - 28.0
-     - 17.3
-     - 30
-   * - Hit tree leaf skew (ps)
-     - 0.18
-     - 0.16
-     - 0.19
-     - 10
+   * - DAC DNL sigma at the carries into 2, 4, 8, 16, 32, 64, 128 (LSB, 32 samples)
+     - 0.03, 0.05, 0.07, 0.12, 0.15, 0.22, 0.28
+     - 0.03, 0.05, 0.08, 0.13, 0.16, 0.23, 0.29
+   * - Worst step at 3 sigma (LSB)
+     - 0.84, into code 128
+     - 0.89, into code 128
+   * - Non-monotonic samples
+     - 0 of 32
+     - 0 of 32
+   * - Slice delay sigma at codes 48, 96, 160, 255 (ps, 16 samples)
+     - 9.4, 6.8, 5.1, 3.7
+     - 13.1, 9.5, 6.8, 3.7
+   * - Flop offset sigma with the slice's edges, bottom and top of the window (ps, 12 samples)
+     - 3.32, 1.51
+     - 2.07, 2.35
+
+Every DAC stays monotonic, with at least 0.30 LSB in its smallest step in any sample. Cell 1
+keeps about 50 ps below cell 5 for offsets, so the flop's offset spread (under 10 ps at
+3 sigma) fits the range reserve.
+
+Layout
+------
+
+The slice is 28.0 by 150.2 um. From the bottom it holds the flip-flop, the delay cell and the
+DAC: bit inverters and switches, cascodes, and the source array. The source units are drawn
+two to a finger, with two bits interdigitated in each row (a b a) between dummies, each bit's
+rows spread over the array height. The starving mirror's diode and starving device share one
+diffusion, the flip-flop is mirrored about its pair, and the two MIM capacitors lie over the
+DAC cascodes and the flip-flop. Every port is labelled on Metal3 in the top cell.
+``make layout`` draws it with Magic from the kit's device generators in ``layout/``, and
+``make layout-png`` makes the picture.
+
+.. image:: slice_layout.png
 
 Bias start-up
 -------------
 
-With ibias switched on at t = 0 and the channel idle at slow_cold, vbp stays within 1 mV of
-its final value after 2.29 us and vbc after 2.83 us (``make bias-settle``, commit
-5edfe1d). Start of calibration must follow ibias by at least 3 us. The calibration logic
-also waits 2^13 hits after start.
+With ibias switched on at t = 0 and the channel idle at slow_cold, vbp stayed within 1 mV of
+its final value after 2.29 us and vbc after 2.83 us (``make bias-settle`` at commit
+5edfe1d). That was the first channel, with a 0.5 uA DAC unit and a 40-unit reference, and
+the run has not been repeated with the present mirror. Start of calibration must follow
+ibias by at least 3 us. The calibration logic also waits 2^13 hits after start.
 
 Open items
 ----------
@@ -274,9 +285,10 @@ Open items
 Every row not met and every part not built is listed in ``signoff/pending``. The ones that
 bear on this datasheet:
 
-- Channel power is over the 2 mW limit at tt.
-- A hit a few picoseconds before an edge can leave therm settling after the hit has fallen.
-- The sense flop's timing offset sigma is 2.27 ps at slow_cold, over its 2 ps budget.
-- The cell bench times a single edge from the operating point, while the running channel
-  settles later at low codes.
-- Nothing is drawn or extracted yet, and the calibration logic and model are not built.
+- Channel power is over the 2 mW limit at tt with the drawn slice.
+- The jitter estimate is over 1.5 ps at tt and slow_cold on the drawn slice.
+- The flip-flop's offset sigma and its clock to rail with the slice's edges are over budget.
+- The cell bench's delays have not been shown within 2 ps of the sweep's edges.
+- At the crossing of ss, 1.08 V and 100 C the DAC's compliance and the hit tree's leaf edge
+  miss the plan's margins.
+- The calibration logic and its model are not built.
