@@ -2,13 +2,14 @@ TURNIP cell bench: one slice at 625 MHz over all 256 codes, every fourth code ag
 
 * TIMING
 * Every run starts from its operating point. The sweep times the first rising edge and
-* the falling edge half a period later, about 1.2 s a code. The mirror gate and the
-* detector's load bias are kicked on every edge and creep from their operating point for
-* many periods (see the settling bench), so the first edge sits up to some 40 ps before
-* the settled one. The anchor codes therefore run 17 periods at the corner supply, and
-* the post adds their creep, interpolated over the delay, to the sweep. At typical the
-* rising edge of code 0 still moved 0.22 ps from period 13 to 14 and 0.11 ps from 15 to
-* 16, and a 25 ps time step left it 0.3 to 0.7 ps off, so the step stays at 10 ps.
+* the falling edge half a period later, about 1.7 s a code at typical, of which the
+* operating point takes 0.6 s. The mirror gate and the detector's load bias are kicked
+* on every edge and creep from their operating point for many periods (see the settling
+* bench), so the first edge sits up to 41 ps away from the settled one. The anchor codes
+* therefore run 17 periods at the corner supply, and the post adds their creep,
+* interpolated over the delay, to the sweep. At typical the rising edge of code 0 still
+* moved 0.22 ps from period 13 to 14 and 0.11 ps from 15 to 16, and a 25 ps time step
+* left it 0.3 to 0.7 ps off, so the step stays at 10 ps.
 .include $ROOT/benches/codes.inc
 .csparam code5_anchor = {code5}
 .param period = 1.6n

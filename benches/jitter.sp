@@ -1,7 +1,9 @@
 TURNIP jitter: the cell 4 path, .noise per stage over its edge slew
 
 * Each stage is held in the state it is in during its edge by a noiseless source
-* on its input, engaged through a 1 mOhm resistor and parked at 1 TOhm otherwise.
+* on its input, engaged through a 1 Ohm resistor and parked at 1 TOhm otherwise.
+* With 1 mOhm the operating point of a hold could fail to solve (the extracted slice
+* at slow_cold), and 1 Ohm is still far below every held node's impedance.
 * Noise counts from 1 kHz, because slower noise shows as skew drift in a record.
 * Cell 4 is set to the top of its 260 ps calibrated window at the run's corner, found
 * by a search on transient delays, which bounds every code that calibration can give it.
@@ -181,7 +183,7 @@ set slew_flop2 = "$&slew_flop2"
 set slew_flop2n = "$&slew_flop2n"
 
 * STAGE 1, BUFFER INPUT INVERTER
-alter rhold_in resistance = 1m
+alter rhold_in resistance = 1
 dc vhold_in 0 $supply 5m
 meas dc trip_in find v(hold_in) when v(xbuffer.mid)=$half
 alter vhold_in dc = $&trip_in
@@ -192,7 +194,7 @@ echo "buffer1 inverter $slew_mid 0 0 -" >> stages.txt
 
 * STAGE 2, BUFFER OUTPUT INVERTER
 alter rhold_in resistance = 1e12
-alter rhold_mid resistance = 1m
+alter rhold_mid resistance = 1
 dc vhold_mid 0 $supply 5m
 meas dc trip_mid find v(hold_mid) when v(early)=$half
 alter vhold_mid dc = $&trip_mid
@@ -205,9 +207,9 @@ echo "buffer2 inverter $slew_early 0 0 -" >> stages.txt
 * The phase is held high so the pull-up is off, and the ramp node sits at the
 * detector's trip. The source then carries the starving branch's current and noise.
 alter rhold_mid resistance = 1e12
-alter rhold_in resistance = 1m
+alter rhold_in resistance = 1
 alter vhold_in dc = $supply
-alter rhold_ramp resistance = 1m
+alter rhold_ramp resistance = 1
 dc vhold_ramp 0 $supply 1m
 meas dc trip_ramp find v(hold_ramp) when v(xslice.out)=$half
 set trip_ramp = "$&trip_ramp"
@@ -238,7 +240,7 @@ alter rquiet resistance = 1e12
 
 * STAGE 5, COMPLEMENT INVERTER
 alter rhold_ramp resistance = 1e12
-alter rhold_out resistance = 1m
+alter rhold_out resistance = 1
 dc vhold_out 0 $supply 5m
 meas dc trip_out find v(hold_out) when v(xslice.outb)=$half
 alter vhold_out dc = $&trip_out
@@ -259,7 +261,7 @@ wrdata noise_flop1.txt onoise_spectrum
 echo "flop1 inverter $slew_flop1 0 0 -" >> stages.txt
 
 alter rhold_out resistance = 1e12
-alter rhold_flop1 resistance = 1m
+alter rhold_flop1 resistance = 1
 dc vhold_flop1 0 $supply 5m
 meas dc trip_flop2 find v(hold_flop1) when v(xslice.xflop.sense_p)=$half
 alter vhold_flop1 dc = $&trip_flop2
@@ -269,7 +271,7 @@ wrdata noise_flop2.txt onoise_spectrum
 echo "flop2 inverter $slew_flop2 0 0 -" >> stages.txt
 
 alter rhold_flop1 resistance = 1e12
-alter rhold_outb resistance = 1m
+alter rhold_outb resistance = 1
 dc vhold_outb 0 $supply 5m
 meas dc trip_flop1n find v(hold_outb) when v(xslice.xflop.inn_b)=$half
 alter vhold_outb dc = $&trip_flop1n
@@ -279,7 +281,7 @@ wrdata noise_flop1n.txt onoise_spectrum
 echo "flop1n inverter $slew_flop1n 0 0 -" >> stages.txt
 
 alter rhold_outb resistance = 1e12
-alter rhold_flop1n resistance = 1m
+alter rhold_flop1n resistance = 1
 dc vhold_flop1n 0 $supply 5m
 meas dc trip_flop2n find v(hold_flop1n) when v(xslice.xflop.sense_n)=$half
 alter vhold_flop1n dc = $&trip_flop2n
@@ -299,10 +301,10 @@ alter vhold_sense_p dc = $sense_cross
 alter vhold_sense_n dc = $sense_cross
 alter vhold_latch_p dc = $supply
 alter vhold_latch_n dc = $supply
-alter rhold_sense_p resistance = 1m
-alter rhold_sense_n resistance = 1m
-alter rhold_latch_p resistance = 1m
-alter rhold_latch_n resistance = 1m
+alter rhold_sense_p resistance = 1
+alter rhold_sense_n resistance = 1
+alter rhold_latch_p resistance = 1
+alter rhold_latch_n resistance = 1
 noise v(pair_diff) vhold_sense_p dec 20 1k 10G
 setplot previous
 wrdata noise_pair.txt inoise_spectrum

@@ -34,7 +34,7 @@ def test_cell_post(cases):
     assert result.figures == pytest.approx({
         "cpu_s": 95.75, "devices": 8, "span_ps": 403.8, "max_step_ps": 4.2,
         "max_step_window_ps": 8.0, "supply_ps_per_mv": 0.35, "code5_margin_ps": 85.2,
-        "fall_shift_ps": 12.1}, abs=1e-3)
+        "fall_shift_ps": 12.1, "settle_ps": 0.12, "creep_max_ps": 3.5}, abs=1e-3)
 
 
 def test_jitter_post(cases):
