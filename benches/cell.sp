@@ -23,7 +23,7 @@ vdd vdd 0 {vdd}
 vphase_n phase_n 0 pulse({vdd} 0 {t_first - 20p} 40p 40p {period / 2 - 40p} {period})
 xdrive phase phase_n vdd 0 sg13g2_inv_4
 xbuffer phase early vdd 0 phase_buffer
-cw_early early 0 16f              ; wire estimate, 80 um along four slices as in the channel
+cw_early early 0 22f              ; wire estimate, 112 um along four slices as in the channel
 
 * Three more cell inputs on the buffer output, as on the early net of the channel
 xload2 early vdd 0 cell_load

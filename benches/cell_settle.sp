@@ -16,7 +16,7 @@ vdd vdd 0 {vdd}
 vphase_n phase_n 0 pulse({vdd} 0 180p 40p 40p 760p 1.6n)
 xdrive phase phase_n vdd 0 sg13g2_inv_4
 xbuffer phase early vdd 0 phase_buffer
-cw_early early 0 16f              ; wire estimate, as in the channel
+cw_early early 0 22f              ; wire estimate, 112 um as in the channel
 xload2 early vdd 0 cell_load
 xload3 early vdd 0 cell_load
 xload4 early vdd 0 cell_load

@@ -58,7 +58,7 @@ xcapture4 q4 q4_n hit_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
 * cell with a DAC at code5 and its own mirror, on a supply of their own.
 xside_drive side_drive phase_early_n vside 0 sg13g2_inv_4
 xside_buffer side_drive side_net vside 0 phase_buffer
-cside_net side_net 0 16f          ; wire estimate, as on the early net
+cside_net side_net 0 22f          ; wire estimate, as on the early net
 vread_cell side_net cell_in 0
 vread_load side_net load_in 0
 iside_bias side_bias 0 20u

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vphase_n phase_n 0 pwl(0 {vdd} 20p {vdd} 60p 0 820p 0 860p {vdd})
 xdrive phase phase_n vdd 0 sg13g2_inv_4
 xbuffer phase early vdd 0 phase_buffer
-cw_early early 0 16f              ; wire estimate, 80 um along four slices as in the channel
+cw_early early 0 22f              ; wire estimate, 112 um along four slices as in the channel
 xload2 early 0 load2_out load2_outb vdd 0 delay_cell
 xload3 early 0 load3_out load3_outb vdd 0 delay_cell
 xload4 early 0 load4_out load4_outb vdd 0 delay_cell
