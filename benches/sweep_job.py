@@ -30,7 +30,7 @@ def heartbeat(started, done, corner):
     while not done.wait(HEARTBEAT_S):
         minutes = (time.monotonic() - started) / 60
         say(f"{corner} still simulating, {minutes:.0f} min so far "
-            "(the channel takes 8 to 16 min on one core)")
+            "(the channel takes 15 to 25 min on one core)")
 
 
 def simulate(corner, out):

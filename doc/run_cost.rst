@@ -1,56 +1,53 @@
 Run cost
 ========
 
-The benches were sized from the CPU time of one channel cycle. Every bench prints its own
-``cpu_s`` (ngspice's analysis time) and ``devices`` (kit device instances after flattening,
-standard cells included). The figures below are from ``signoff run signoff/turnip.toml`` at
-commit d59e4f2 on the 8-core development machine, one ngspice thread a run.
+CI runs ``bash .ci/run``: it installs the Python packages, runs the tests, draws and extracts
+the slice, and runs ``signoff run`` on ``signoff/slice.toml`` and ``signoff/turnip.toml``,
+planted faults included. The budget is counted in CPU seconds, the sum of every
+simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so that a
+two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
+and ``devices``.
 
-.. list-table::
-   :header-rows: 1
+@CI@
 
-   * - Bench
-     - Devices
-     - CPU s at tt
-     - CPU s at slow_cold
-     - CPU s at fast_hot
-     - Sized by
-   * - sweep
-     - 715
-     - 921
-     - 763
-     - 986
-     - 85 hits over 420 ps, about 10.7 s a channel cycle at tt
-   * - cell
-     - 199
-     - 395
-     - 433
-     - 391
-     - 256 + 65 short transients, about 1.2 s a code
-   * - jitter
-     - 201
-     - 50
-     - 51
-     - 54
-     - one transient, four DC sweeps and five noise runs
+Choices that keep it there
+--------------------------
 
-One channel cycle of 1.6 ns costs about 10.7 CPU seconds at tt with the schematic's 715
-devices, about 6.5 s a simulated nanosecond. The sweep sets the wall time of a sign-off run.
-Its window of 220 to 640 ps after the early phase holds the five edges at every corner with at
-least 50 ps to spare (edges from about 309 to 517 ps in the runs above).
+- The extracted slice has 537 MOS fingers. Its parallel fingers are folded into instances
+  with m (``make extract``, 105 instances), which is the same circuit: on the slice bench at tt
+  it took 40.8 CPU s against 133.2 s for Magic's netlist, with delays 0.21 and 0.35 ps apart.
+- The sweep's window holds the five edges with 50 ps to spare at each corner (62 hits) and
+  no more.
+- The cell bench times one edge from the operating point at every code and runs only nine
+  anchor codes into the periodic state.
+- The planted DAC fault is caught by the slice bench's carry steps (about 80 CPU s a corner)
+  rather than by the cell bench.
+- Simulator settings were measured on five hits of the channel (edges of every cell against
+  the hit tree's leaf), and refused where an edge moved by more than 0.2 ps:
 
-The cell bench costs about 1.2 s a code, of which about 0.43 s is the operating point. The
-direct Newton solve does not converge on this netlist, so about 250 gmin steps run for each
-code. Nodesets, a larger gmin step factor, source stepping and one long transient with stepped
-code pins were tried and did not help (the mirror gate needs about 6 ns to settle after a code
-change). The planted fault reruns the cell bench at three corners.
+  .. list-table::
+     :header-rows: 1
 
-A whole ``signoff run`` took 25 minutes of wall time (989 s for the benches and 517 s for
-the planted fault). ``bash .ci/run`` on a clean clone at commit 172af63 took 1609 s, about
-27 minutes, on the same machine: about a minute to install the Python packages, 6 s of
-tests, 1012 s of benches and 557 s for the planted fault. The benches add up to about
-80 CPU minutes and the fault to about 20, so a two-core machine should take roughly
-50 minutes (an estimate, not a run).
+     * - Setting against reltol=1e-4 and a 10 ps step
+       - CPU saved
+       - Largest edge move
+       - Taken
+     * - reltol=1e-3 (schematic, commit fcc2119)
+       - 22 % at tt, 10 % at slow_cold
+       - 0.45 ps at tt, 0.8 ps at slow_cold
+       - no
+     * - 50 ps transient step (extracted slice, commit 69abd77)
+       - 6 % at tt, 9 % at slow_cold
+       - 0.14 ps at tt, 0.41 ps at slow_cold
+       - no
+     * - reltol=3e-4 on the cell bench (schematic)
+       - none
+       - 0.3 ps
+       - no
+     * - 25 ps maximum step on the cell bench (schematic)
+       - 12 %
+       - 0.3 to 0.7 ps
+       - no
 
 Longer runs are make targets outside CI:
 
@@ -60,12 +57,21 @@ Longer runs are make targets outside CI:
    * - Target
      - What it runs
      - Wall time
+   * - ``make sweep``
+     - the channel sweep at one corner with edges and plot
+     - 15 to 25 min on one core with the extracted slice
+   * - ``make crossings``
+     - slice, operating-point, pins, flop and hit tree benches at seven crossed corners
+     - about 20 min with two jobs beside other work
+   * - ``make mismatch``
+     - DAC bits (32 samples), slice delay (16) and flop offset (12) at tt and slow_cold
+     - not timed on its own (it ran beside other work)
    * - ``make bias-settle``
      - channel at slow_cold, ibias switched on at t = 0, 40 us
-     - 6.5 min
+     - 6.5 min on the first channel
    * - ``make sweep-duty``
      - sweep at slow_cold with the hit high 40 and 60 % of its period
-     - about 15 min
+     - not run again with the drawn slice
    * - ``make blocks``
      - flop and hit tree benches at three corners
      - about 7 min

@@ -52,7 +52,7 @@ bash .ci/run      # installs what the project uses, runs the tests, signoff and 
 ```
 
 `make sweep` first makes its own Python venv in `build/venv` (numpy, scipy, matplotlib), then
-simulates the channel for 8 to 16 minutes on one core, printing a line each minute. It prints
+simulates the channel for 15 to 25 minutes on one core, printing a line each minute. It prints
 the figures and the five bin edges and writes the plot whether or not a row is met. Its exit
 status is non-zero when `signoff sim` reported a missed row or a failed run, or when a figure
 could not be measured. `make sweep CORNER=slow_cold` runs another corner.
