@@ -50,7 +50,7 @@ crossings that the specification's ranges allow. They are defined in
      - 100
      - slow
 
-Figures are from ``make crossings JOBS=2`` at commit 69abd77 with the slice as drawn then
+Figures are from ``make crossings JOBS=2`` on the tree of commit b4cce0b
 (the slice bench and the channel-level pins bench simulate the extracted slice, the flop,
 hit tree and operating-point benches the schematics). The cell bench (step and supply slope)
 and the channel sweep were not run at the crossings.

@@ -36,7 +36,7 @@ Choices that keep it there
        - 22 % at tt, 10 % at slow_cold
        - 0.45 ps at tt, 0.8 ps at slow_cold
        - no
-     * - 50 ps transient step (extracted slice, commit 69abd77)
+     * - 50 ps transient step (extracted slice, commit 5b89f87)
        - 6 % at tt, 9 % at slow_cold
        - 0.14 ps at tt, 0.41 ps at slow_cold
        - no
