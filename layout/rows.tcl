@@ -232,15 +232,8 @@ proc plan_trunks {} {
         }} $prefer] [lsearch -all [lrepeat $slots x] x]]
         set placed 0
         foreach s $order {
-            set free 1
-            if {[dict exists $used $s]} {
-                foreach taken [dict get $used $s] {
-                    lassign $taken a b
-                    if {$low <= $b && $high >= $a} {set free 0; break}
-                }
-            }
-            if {$free} {
-                dict lappend used $s [list $low $high]
+            if {[slot_free $used $s $net $low $high]} {
+                dict lappend used $s [list $low $high $net]
                 dict lappend trunks $net [list [expr {0.5 + $s * $pitch_trunk}] $low $high]
                 set placed 1
                 break
@@ -248,6 +241,23 @@ proc plan_trunks {} {
         }
         if {!$placed} {error "no trunk slot for $net"}
     }
+}
+
+# A slot is free where no trunk overlaps it. A quiet net's trunk (a bias) also keeps
+# other signal trunks quiet_gap slots away, while supplies may run beside it.
+proc slot_free {used s net low high} {
+    global supplies quiet quiet_gap
+    for {set d -$quiet_gap} {$d <= $quiet_gap} {incr d} {
+        if {![dict exists $used [expr {$s + $d}]]} continue
+        foreach taken [dict get $used [expr {$s + $d}]] {
+            lassign $taken a b other
+            if {$low > $b || $high < $a} continue
+            if {$d == 0} {return 0}
+            if {[dict exists $supplies $net] || [dict exists $supplies $other]} continue
+            if {($net in $quiet) != ($other in $quiet)} {return 0}
+        }
+    }
+    return 1
 }
 
 # Left-edge packing of one channel group: returns {net x1 x2 track} segments

@@ -6,6 +6,8 @@ source $root/layout/rows.tcl
 set slice_width 28.0
 set ports {phase clk vbp vbc b0 b1 b2 b3 b4 b5 b6 b7 therm therm_n vdd vss}
 set supplies [dict create vdd 3 vss 3]
+set quiet {load_bias}       ;# bias nets kept clear of switching trunks
+set quiet_gap 2             ;# slots
 
 # DEVICE TABLES
 # name  w (per finger)  l  diffusion nets, left to right  gate nets
@@ -48,18 +50,21 @@ set flop_p {
 
 # Delay cell, with the flip-flop's first input inverters. The detector output is pulled
 # up by a copy of the DAC current, so out and outb stay within these rows, and the ramp
-# devices sit above one another for a light ramp node.
+# devices sit above one another for a light ramp node. The load copy's diode sits beside
+# its mirror, and load_bias leaves on the left, clear of outb and inp_b. With outb's
+# trunk beside load_bias (2 fF), the detector held at its trip closed a loop through the
+# complement, and its noise peaked tenfold near 100 MHz.
 set cell_p {
     xinv_p 1.0 0.13 {in_n vdd} {phase}
     xpullup 1.0 0.13 {vdd ramp} {phase}
     xdet_lift 1.0 0.13 {det_src vdd} {ramp}
     xdet_load 4.0 0.5 {det_src vdd det_src vdd det_src} {load_bias load_bias load_bias load_bias}
+    xbias_p 4.0 0.5 {vdd load_bias} {load_bias}
     xdet_en 4.0 0.13 {det_src out} {in_n}
     xoutb_p 2.0 0.13 {vdd outb} {out}
     xbuf1_pp 1.2 0.13 {vdd inp_b} {out}
     xbuf1_pn 1.2 0.13 {inn_b vdd} {outb}
     xload_p 2.0 0.13 {load vdd} {outb}
-    xbias_p 4.0 0.5 {vdd load_bias} {load_bias}
 }
 set cell_n {
     xinv_n 1.0 0.2 {in_n vss} {phase}
@@ -75,8 +80,8 @@ set cell_n {
 # The diode and the starving device share one diffusion in fingers of 2.5/1 (two for
 # the diode, six for the starving device), with a dummy at each end.
 set mirror_n {
+    xbias_n 1.25 0.5 {load_bias vss} {iin}
     xmirror 2.5 1.0 {vss vss starve_drain vss iin vss starve_drain vss starve_drain vss vss} {vss iin iin iin iin iin iin iin iin vss}
-    xbias_n 1.25 0.5 {vss load_bias} {iin}
 }
 set cap_mirror 26.0         ;# about 1 pF, iin to vss, side in um (0 where the cell has none)
 set cap_ramp 4.8            ;# about 34 fF, ramp to vss
