@@ -107,9 +107,30 @@ Code-dependent flip-flop offset in the sweep
 Detector noise on the drawn slice
    The jitter bench read 2.30 ps at tt and 3.70 ps at slow_cold on the extracted slice,
    against 1.04 ps at tt on the schematic (``signoff sim signoff/turnip.toml jitter`` at
-   commit 69abd77 with the slice's layout key). The detector stage accounts for it: its
-   output noise in the held-trip state has a tenfold peak near 100 MHz that the schematic
-   does not show, while the out node's slew is about the same.
+   commit b4cce0b). The detector's output noise in the held-trip state had a tenfold peak
+   near 90 MHz. outb's Metal3 trunk ran beside load_bias's for 8.2 um (2.03 fF), which closed
+   a loop from out through the complement, load_bias and the load copy back to out while both
+   inverters were held at their trips. A running edge passes the complement's gain region in
+   about 30 ps, far too short for a 90 MHz resonance, so the peak belongs to the held state,
+   but the coupling is real and kicked a bias node on every edge. The load copy's diode now
+   sits beside its mirror and bias trunks keep signal trunks two slots away. The coupling is
+   0.02 fF and the path reads 1.16, 1.61 and 1.04 ps at tt, slow_cold and fast_hot. Spacing
+   the trunks without moving the devices left 0.74 fF through neighbouring Metal2 tracks
+   and 1.75 ps at slow_cold. The delay at code 255 rose by 6 to 8 ps with the longer out wire.
+
+Hold resistance in the jitter bench
+   With the new slice at slow_cold, the 1 mOhm holds left the first stage's operating point
+   unsolvable (timestep too small on the early net). They are now 1 Ohm, which moves the
+   schematic's slow_cold path figure from 1.38353 to 1.38366 ps.
+
+Cell bench cost in the periodic state
+   Timing the third edge of every code cost about 1200 CPU s a corner and still read 2 to
+   7 ps early at tt. Every code now times its first edge, and nine anchor codes run 17
+   periods; their creep is interpolated in delay and added. Seventeen periods were needed
+   because code 0 still moved 0.40 ps a period at the twelfth period at tt and fell under
+   0.2 ps only from the fifteenth. The bench costs 720 CPU s a corner on the schematic and
+   830 s on the extracted slice, over the 250 s that was aimed at. The operating point costs
+   0.58 s a code and the 1.1 ns transient 1.15 s.
 
 Bias mirror
 -----------
