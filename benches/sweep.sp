@@ -14,7 +14,11 @@ TURNIP channel sweep: hand-set codes, hit sliding 5 ps a cycle across the five e
 .param hit_start = {vdd < 1.14 ? 440p : (vdd > 1.26 ? 325p : 370p)}
 .param hit_stop = {hit_start + 305p}
 .param cycles = {floor((hit_stop - hit_start) / step) + 1}
-.param t_first = 3.2n
+* The phases run four periods before the first hit. From the operating point the first
+* edges at slow_cold come tens of picoseconds off their running place, and a first hit
+* there read 10000 at the start of the window.
+.param settle_periods = 4
+.param t_first = 9.6n
 .param hit_duty = 0.5
 .param t_stop = {t_first + cycles * (period + step) + 1n}
 
@@ -26,8 +30,8 @@ vbench vbench 0 {vdd}
 * PHASES
 * Kit inverters drive the channel pins, so the sources are inverted phases.
 * Pin edges lag the sources by one inverter delay, equal for both phases.
-vphase_early_n phase_early_n 0 pulse({vdd} 0 {t_first - 800p} 40p 40p {period / 2 - 40p} {period})
-vphase_late_n phase_late_n 0 pulse({vdd} 0 {t_first - 600p} 40p 40p {period / 2 - 40p} {period})
+vphase_early_n phase_early_n 0 pulse({vdd} 0 {t_first - 800p - settle_periods * period} 40p 40p {period / 2 - 40p} {period})
+vphase_late_n phase_late_n 0 pulse({vdd} 0 {t_first - 600p - settle_periods * period} 40p 40p {period / 2 - 40p} {period})
 xdrive_early phase_early phase_early_n vbench 0 sg13g2_inv_4
 xdrive_late phase_late phase_late_n vbench 0 sg13g2_inv_4
 
@@ -76,7 +80,7 @@ run
 * Sixty whole phase periods from the first hit, all inside the sweep
 let vsupply = v(vdd)
 let isupply = -vdd#branch
-meas tran supply_avg avg isupply from=3.2n to=99.2n
+meas tran supply_avg avg isupply from=9.6n to=105.6n
 if supply_avg > 0
   let power_mw = supply_avg * vsupply[0] * 1e3
   echo "power_mw = $&power_mw"
