@@ -36,7 +36,10 @@ xdrive_early phase_early phase_early_n vbench 0 sg13g2_inv_4
 xdrive_late phase_late phase_late_n vbench 0 sg13g2_inv_4
 
 * HIT
-vhit_n hit_n 0 pulse({vdd} 0 {t_first - 800p + hit_start} 40p 40p {(period + step) * hit_duty - 40p} {period + step})
+* One warm-up hit 5 ps before the window, a phase period ahead of its first hit. The
+* flip-flops' first decision after the operating point can be wrong (10000 at slow_cold),
+* so the post drops it (--warmup 1).
+vhit_n hit_n 0 pulse({vdd} 0 {t_first - 800p + hit_start - period - step} 40p 40p {(period + step) * hit_duty - 40p} {period + step})
 xdrive_hit hit hit_n vbench 0 sg13g2_inv_4
 
 * BIAS

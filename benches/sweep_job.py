@@ -51,11 +51,12 @@ def simulate(corner, out):
     return status
 
 
-def post(folder, corner, plot):
+def post(folder, corner, plot, warmup):
     # The post takes the supply from the run's own deck
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner)
     environment.pop("SIGNOFF_VDD", None)
-    command = [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--edges", "--plot", str(plot)]
+    command = [sys.executable, str(ROOT / "benches" / "sweep_post.py"), "--edges", "--plot", str(plot),
+               "--warmup", str(warmup)]
     return subprocess.run(command, cwd=ROOT, env=environment).returncode
 
 
@@ -65,6 +66,8 @@ def main():
     parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--out", type=Path, help="run folder (default build/sweep/CORNER)")
     parser.add_argument("--plot", type=Path, help="PNG to write (default build/sweep_codes_CORNER.png)")
+    parser.add_argument("--warmup", type=int, default=1, metavar="N",
+                        help="warm-up hits ahead of the window, as the sweep deck has (default 1)")
     parser.add_argument("--from-run", type=Path, metavar="FOLDER",
                         help="skip the simulation and measure the record in FOLDER")
     arguments = parser.parse_args()
@@ -89,7 +92,7 @@ def main():
     if not (folder / "sweep.txt").is_file():
         say(f"no sweep record in {folder}, so no edges or plot")
         return sim_status or 1
-    post_status = post(folder, corner, plot)
+    post_status = post(folder, corner, plot, arguments.warmup)
     if plot.is_file():
         say(f"plot: {plot}")
 

@@ -165,3 +165,31 @@ def test_plot_is_written(tmp_path):
     path = tmp_path / "codes.png"
     sweep.plot_codes(hits, path, sweep.edge_estimates(hits.offset, hits.bits))
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# WARM-UP HITS
+
+def test_a_warm_up_hit_with_a_wrong_code_is_dropped():
+    offsets = np.concatenate([[2], OFFSETS])
+    columns = sweep_columns(EDGES, offsets, DELAYS, VDD, codes={0: [1, 0, 0, 0, 0]})
+    judged = sweep.hit_codes(columns, VDD, warmup=1)
+    assert ps(judged.offset) == pytest.approx(OFFSETS, abs=1e-3)
+    assert sweep.code_errors(judged.bits) == 0
+    assert ps(sweep.bin_widths(judged.offset, judged.bits)) == pytest.approx([50, 60, 45, 55], abs=1e-3)
+    everything = sweep.hit_codes(columns, VDD)
+    assert sweep.code_errors(everything.bits) > 0
+
+
+def test_warm_up_drops_the_earliest_hit_in_time_not_in_offset():
+    offsets = np.concatenate([[390], OFFSETS[:-2]])
+    columns = sweep_columns(EDGES, offsets, DELAYS, VDD)
+    judged = sweep.hit_codes(columns, VDD, warmup=1)
+    assert ps(judged.offset).max() == pytest.approx(OFFSETS[-3], abs=1e-3)
+    assert judged.offset.size == OFFSETS.size - 2
+
+
+@pytest.mark.parametrize("warmup, message", [(-1, "negative"), (len(OFFSETS), "no hit left")])
+def test_bad_warm_up_counts_fail(warmup, message):
+    columns = sweep_columns(EDGES, OFFSETS, DELAYS, VDD)
+    with pytest.raises(MeasureError, match=message):
+        sweep.hit_codes(columns, VDD, warmup=warmup)

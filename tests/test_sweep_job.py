@@ -18,7 +18,7 @@ def run_job(*arguments):
 
 def test_job_prints_edges_and_writes_the_plot(cases, tmp_path):
     plot = tmp_path / "codes.png"
-    result = run_job("--from-run", str(cases / "sweep"), "--plot", str(plot))
+    result = run_job("--from-run", str(cases / "sweep"), "--plot", str(plot), "--warmup", "0")
     assert result.returncode == 0, result.stdout + result.stderr
     expected = {"edge1_ps": 102.5, "edge2_ps": 152.5, "edge3_ps": 212.5,
                 "edge4_ps": 257.5, "edge5_ps": 312.5, "bin2_ps": 60}
@@ -42,7 +42,7 @@ def test_job_with_a_garbled_record_fails_after_printing_what_it_could(cases, tmp
     folder = tmp_path / "sweep"
     shutil.copytree(cases / "sweep", folder)
     (folder / "run.log").unlink()
-    result = run_job("--from-run", str(folder), "--plot", str(tmp_path / "codes.png"))
+    result = run_job("--from-run", str(folder), "--plot", str(tmp_path / "codes.png"), "--warmup", "0")
     assert result.returncode != 0
     assert result.figures["edge5_ps"] == pytest.approx(312.5, abs=1e-3)
     assert "cpu_s" not in result.figures

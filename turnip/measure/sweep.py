@@ -28,8 +28,12 @@ def read_sweep(path):
     return read_wrdata(path, COLUMNS)
 
 
-def hit_codes(columns, vdd):
-    """Offset and sampled thermometer code of every complete hit in a sweep."""
+def hit_codes(columns, vdd, warmup=0):
+    """Offset and sampled thermometer code of every complete hit in a sweep.
+
+    The first warmup hits in time are dropped: the flip-flops' first decisions after the
+    operating point are not judged.
+    """
     level = vdd / 2
     time = columns["time"]
     phase_rises = crossings(time, columns["phase"], level, "rise")
@@ -46,6 +50,11 @@ def hit_codes(columns, vdd):
     keep = (phase_index >= 0) & (fall_index < hit_falls.size)
     if not np.any(keep):
         raise MeasureError("no hit has both a preceding phase edge and a falling edge")
+    if warmup < 0:
+        raise MeasureError(f"warm-up hit count {warmup} is negative")
+    if np.count_nonzero(keep) <= warmup:
+        raise MeasureError(f"no hit left after the {warmup} warm-up hits")
+    keep[np.flatnonzero(keep)[:warmup]] = False
     rises = hit_rises[keep]
     offsets = rises - phase_rises[phase_index[keep]]
     samples = hit_falls[fall_index[keep]]
