@@ -10,19 +10,25 @@ from turnip.measure.errors import MeasureError  # noqa: E402
 CODES = (0, 255)
 
 
-def read_delays(path):
-    """Delay of the last rise and of the one before, by code, from slice.txt."""
+def read_by_code(path, columns):
+    """Numbers after the code on each line of a bench table, by code."""
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
-    delays = {}
+    rows = {}
     for line in path.read_text().splitlines()[1:]:
         words = line.split()
-        if len(words) != 4:
+        if len(words) != columns:
             raise MeasureError(f"{path}: unreadable line '{line}'")
         try:
-            delays[int(words[0])] = (float(words[1]), float(words[2]))
+            rows[int(words[0])] = [float(word) for word in words[1:]]
         except ValueError:
             raise MeasureError(f"{path}: code {words[0]} has no delay") from None
+    return rows
+
+
+def read_delays(path):
+    """Delay of the last rise and of the one before, by code, from slice.txt."""
+    delays = {code: (row[0], row[1]) for code, row in read_by_code(path, 4).items()}
     missing = [code for code in CODES if code not in delays]
     if missing:
         raise MeasureError(f"{path}: no delay for code {missing}")
@@ -31,17 +37,7 @@ def read_delays(path):
 
 def read_carries(path):
     """Single-edge delay by code from carry.txt, in pairs of a carry's two sides."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    delays = {}
-    for line in path.read_text().splitlines()[1:]:
-        words = line.split()
-        if len(words) != 2:
-            raise MeasureError(f"{path}: unreadable line '{line}'")
-        try:
-            delays[int(words[0])] = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}: code {words[0]} has no delay") from None
+    delays = {code: row[0] for code, row in read_by_code(path, 2).items()}
     carries = [code for code in delays if code - 1 in delays]
     if not carries:
         raise MeasureError(f"{path}: no carry with both of its codes")
