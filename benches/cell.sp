@@ -6,10 +6,11 @@ TURNIP cell bench: one slice at 625 MHz over all 256 codes, every fourth code ag
 * operating point takes 0.6 s. The mirror gate and the detector's load bias are kicked
 * on every edge and creep from their operating point for many periods (see the settling
 * bench), so the first edge sits up to 41 ps away from the settled one. The anchor codes
-* therefore run 17 periods at the corner supply, and the post adds their creep,
+* therefore run 20 periods at the corner supply, and the post adds their creep,
 * interpolated over the delay, to the sweep. At typical the rising edge of code 0 still
-* moved 0.22 ps from period 13 to 14 and 0.11 ps from 15 to 16, and a 25 ps time step
-* left it 0.3 to 0.7 ps off, so the step stays at 10 ps.
+* moved 0.22 ps from period 13 to 14 and 0.11 ps from 15 to 16, and on the drawn slice at
+* fast_hot 0.24 ps from 16 to 17. A 25 ps time step left it 0.3 to 0.7 ps off, so the
+* step stays at 10 ps.
 .include $ROOT/benches/codes.inc
 .csparam code5_anchor = {code5}
 .param period = 1.6n
@@ -72,7 +73,7 @@ save phase xslice.out
 let vnom = @vdd[dc]
 let period = 1.6n
 let t_first = 50p
-let anchor_periods = 17
+let anchor_periods = 20
 let rise_start = 0
 let fall_start = t_first + period / 2 - 100p
 let long_stop = t_first + 1.5 * period
