@@ -124,15 +124,16 @@ Hold resistance in the jitter bench
    schematic's slow_cold path figure from 1.38353 to 1.38366 ps.
 
 Cell bench cost in the periodic state
-   Timing the third edge of every code cost about 1200 CPU s a corner and still read 2 to
-   7 ps early at tt. Every code now times its first edge, and nine anchor codes run into
-   the periodic state; their creep is interpolated in delay and added. Seventeen periods
-   were first taken, because code 0 still moved 0.40 ps a period at the twelfth period at
-   tt on the schematic and fell under 0.2 ps only from the fifteenth. On the drawn slice at
+   Timing the third edge of every code cost about 1200 CPU s a corner and still read 2 to 7
+   ps early at tt. Every code now times its first edge, and nine anchor codes run into the
+   periodic state; their creep is interpolated in delay and added. Seventeen periods were
+   first taken, because code 0 still moved 0.40 ps a period at the twelfth period at tt on
+   the schematic and fell under 0.2 ps only from the fifteenth. On the drawn slice at
    fast_hot code 0 still moved 0.24 ps in the seventeenth period (``bash .ci/run`` on a
-   clean clone at commit 53bdefe), so the anchors now run 20 periods. The bench costs 720 CPU s a corner on the schematic and
-   830 s on the extracted slice, over the 250 s that was aimed at. The operating point costs
-   0.58 s a code and the 1.1 ns transient 1.15 s.
+   clean clone at commit 53bdefe), so the anchors now run 20 periods. With 17 periods the
+   bench cost 720 CPU s a corner on the schematic and 780 to 890 s on the extracted slice,
+   over the 250 s that was aimed at. The operating point costs 0.58 s a code and the 1.1 ns
+   transient 1.15 s.
 
 Bias mirror
 -----------

@@ -58,9 +58,11 @@ status is non-zero when `signoff sim` reported a missed row or a failed run, or 
 could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 
 `.ci/run` ends in the test command `make check`, which runs the measurement tests (pytest),
-then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending`.
-`make cell`, `make jitter`, `make blocks`, `make bias-settle` and `make crossings` run the
-other benches.
+draws and extracts the slice (`make extract`, with Magic), then runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`. `make cell`, `make jitter`,
+`make blocks`, `make bias-settle`, `make crossings` and `make mismatch` run the other
+benches, and `make layout-png` draws the layout picture (with `PYTHON_EXE` set to a Python
+that has the klayout module).
 
 The project needs `signoff`, the sign-off tool installed on the project's machines, which
 runs the benches at the specification's corners and holds each figure to its limit. Its last
@@ -72,9 +74,10 @@ with its reason.
 
 | Path | What it holds |
 |---|---|
-| `circuits/` | One SPICE subcircuit a block: `phase_buffer`, `bias_mirror`, `current_dac`, `delay_cell`, `hit_tree`, `sense_flop`, and the levels `turnip_slice` and `turnip_channel` |
-| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, block benches) and their Python post-processing |
-| `turnip/` | The measurement package: sweep, cell and jitter analysis, netlist device count |
+| `circuits/` | One SPICE subcircuit a block: `phase_buffer`, `bias_mirror`, `current_dac`, `delay_cell`, `cell_load`, `hit_tree`, `sense_flop`, and the levels `turnip_slice` and `turnip_channel` |
+| `layout/` | The Magic script that draws `turnip_slice` from the kit's device generators (`make layout`), and the configuration that extracts it (`make extract`) |
+| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, `slice`, block, crossing and mismatch benches), their Python post-processing and the main job `sweep_job.py` |
+| `turnip/` | The measurement package (sweep, cell and jitter analysis, netlist device count) and the folding of the extracted slice's parallel fingers |
 | `tests/` | pytest tests of the measurements, their cases, and planted faults |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review, design failures, run cost, plots and their generator |
+| `signoff/` | The sign-off configurations of the channel and the drawn slice, the locked limits and the pending list |
+| `doc/` | Datasheet, design review, design failures, crossed corners, run cost, plots and their generators |
