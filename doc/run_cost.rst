@@ -10,8 +10,8 @@ and ``devices``.
 
 @CI@
 
-Choices that keep it there
---------------------------
+Choices that bound it
+---------------------
 
 - The extracted slice has 537 MOS fingers. Its parallel fingers are folded into instances
   with m (``make extract``, 105 instances), which is the same circuit: on the slice bench at tt
