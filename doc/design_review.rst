@@ -151,8 +151,10 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - serious
      - The mirror gate's capacitor was removed to let the kick die within a period, then
        put back because jitter rose to 1.64 ps. The cell bench times each code's first edge
-       and adds the periodic creep measured at anchor codes. The cell bench against the
-       sweep's edges within 2 ps is not shown yet.
+       and adds the periodic creep measured at anchor codes. Against the sweep's edges at
+       tt the cell bench's spacings sit 3.4, 7.4 and 13.0 ps short for cells 2 to 4,
+       because the flip-flop decides later on the slower out edge of a low code, so the
+       2 ps is not met.
      - cell bench (periodic anchors); ``cell_bench_periodic`` in ``signoff/pending``
    * - C3
      - A hit a few ps before an edge leaves therm settling up to 1155 ps after the hit,
