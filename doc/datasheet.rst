@@ -87,6 +87,8 @@ hit_clk, as the calibration logic will capture it.
 
 @SWEEP@
 
+.. image:: sweep_codes_tt.png
+
 The hand-set codes are one group for the three corners. The drawn slice spreads bins 1 to 3
 about 1.3 times wider at slow_cold than at fast_hot, while edges 1 and 5 stay 200 ps apart,
 so the codes aim at bins of about 45, 45, 45 and 65 ps at tt. Calibration is what brings

@@ -24,14 +24,17 @@ def cell_plot(folders, out, run):
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for folder in folders:
         folder = Path(folder)
-        data = cell.read_cell(folder / "cell.txt", supply(folder))
-        axes.plot(range(len(data.rise)), data.rise, label=folder.name)
+        vdd = supply(folder)
+        data = cell.read_cell(folder / "cell.txt", vdd)
+        anchors = cell.read_anchors(folder / "anchors.txt", vdd)
+        rise = cell.corrected(data, cell.creep(data, anchors)).rise
+        axes.plot(range(len(rise)), rise, label=folder.name)
     axes.set_xlabel("code")
     axes.set_ylabel("rising delay from phase pin (ps)")
     axes.set_xlim(0, 255)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title("Delay cell against code (schematic)", fontsize=9)
+    axes.set_title("Delay cell against code, running state (extracted slice)", fontsize=9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     stamp(figure, run)
     figure.savefig(out)
@@ -40,7 +43,7 @@ def cell_plot(folders, out, run):
 def sweep_plot(folder, out, run):
     folder = Path(folder)
     columns = sweep.read_sweep(folder / "sweep.txt")
-    hits = sweep.hit_codes(columns, supply(folder))
+    hits = sweep.hit_codes(columns, supply(folder), warmup=1)
     edges = sweep.edge_estimates(hits.offset, hits.bits)
     step_ps = sweep.hit_step(hits.offset) * 1e12
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=110)
@@ -51,7 +54,7 @@ def sweep_plot(folder, out, run):
     axes.set_ylabel("thermometer count")
     axes.set_yticks(range(6))
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"Channel sweep, {step_ps:.0f} ps a hit, {folder.name} (schematic)", fontsize=9)
+    axes.set_title(f"Channel sweep, {step_ps:.0f} ps a hit, {folder.name} (extracted slice)", fontsize=9)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     stamp(figure, run)
     figure.savefig(out)
