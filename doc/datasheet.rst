@@ -85,7 +85,47 @@ spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear
 are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
 hit_clk, as the calibration logic will capture it.
 
-@SWEEP@
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Code errors (codes, limit 0)
+     - 0
+     - 0
+     - 0
+   * - Bin 1 (ps)
+     - 45.0
+     - 50.0
+     - 45.0
+   * - Bin 2 (ps)
+     - 45.0
+     - 55.0
+     - 40.0
+   * - Bin 3 (ps)
+     - 45.0
+     - 55.0
+     - 40.0
+   * - Bin 4 (ps)
+     - 65.0
+     - 40.0
+     - 75.0
+   * - Power, a hit every cycle (mW, limit 2 at tt)
+     - 2.28
+     - 1.80
+     - 2.90
+   * - Latest therm crossing after the hit pin (ps)
+     - 495.6
+     - 736.0
+     - 333.4
+   * - CPU s
+     - 1020.9
+     - 900.4
+     - 1032.5
 
 .. image:: sweep_codes_tt.png
 
@@ -107,9 +147,53 @@ and mirror noise.
 The cell bench runs one slice (extracted) behind a phase buffer. Every code starts from its
 operating point and its first edge is timed. A few anchor codes are also run until the edge
 repeats within 0.2 ps, and their creep (the periodic delay less the first edge) is
-interpolated over the code and added, so the delays below are those of the running state.
+interpolated over the delay and added, so the delays below are those of the running state.
 
-@CELL@
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Span above the minimum (ps, at least 160)
+     - 532.4
+     - 575.9
+     - 510.5
+   * - Largest step within 160 ps of the minimum (ps, at most 6)
+     - 1.91
+     - 2.39
+     - 1.92
+   * - Largest step within 260 ps of the minimum (ps)
+     - 3.06
+     - 3.67
+     - 3.14
+   * - Supply slope over the 260 ps window (ps/mV, at most 0.4)
+     - 0.152
+     - 0.345
+     - 0.248
+   * - D(code5) above the minimum (ps, design 50)
+     - 98.7
+     - 68.8
+     - 95.9
+   * - Falling edge shift over all codes (ps)
+     - 29.0
+     - 51.3
+     - 21.0
+   * - Largest anchor creep (ps)
+     - 49.5
+     - 53.0
+     - 45.1
+   * - Anchor edge still moving (ps)
+     - 0.17
+     - 0.18
+     - 0.14
+   * - CPU s
+     - 971.3
+     - 920.8
+     - 855.6
 
 .. image:: cell_delay.png
 
@@ -117,7 +201,39 @@ The slice bench (``signoff/slice.toml``) runs the extracted slice alone for sixt
 periods at codes 0 and 255, and one edge on each side of six DAC carries in the calibrated
 window.
 
-@SLICE@
+Figures from ``signoff run signoff/slice.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Delay at code 0 (ps)
+     - 779.8
+     - 862.4
+     - 740.0
+   * - Delay at code 255 (ps)
+     - 248.0
+     - 286.9
+     - 230.2
+   * - Span (ps, at least 160)
+     - 531.8
+     - 575.5
+     - 509.9
+   * - Largest step across six carries (ps, at most 6)
+     - 2.12
+     - 2.43
+     - 2.07
+   * - Last edge still moving (ps)
+     - 0.19
+     - 0.21
+     - 0.27
+   * - CPU s
+     - 61.8
+     - 61.1
+     - 60.7
 
 Jitter
 ------
@@ -133,7 +249,75 @@ calibrated window at each corner, which bounds every calibrated code. The DAC an
 on the starving mirror's gate moves both the ramp and the detector, so that shared part is
 added linearly and the rest as a root sum of squares. Noise counts from 1 kHz to 10 GHz.
 
-@JITTER@
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice), in ps rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Cell 4 code (top of the window)
+     - 53
+     - 55
+     - 51
+   * - Phase buffer, first inverter
+     - 0.039
+     - 0.055
+     - 0.034
+   * - Phase buffer, second inverter
+     - 0.032
+     - 0.048
+     - 0.025
+   * - Starved ramp
+     - 0.561
+     - 0.520
+     - 0.601
+   * - of which the mirror gate's share
+     - 0.283
+     - 0.255
+     - 0.297
+   * - Detector (out)
+     - 0.761
+     - 1.228
+     - 0.637
+   * - of which the mirror gate's share
+     - 0.218
+     - 0.385
+     - 0.134
+   * - Complement (outb)
+     - 0.235
+     - 0.303
+     - 0.219
+   * - Flop, out side, first inverter
+     - 0.369
+     - 0.480
+     - 0.337
+   * - Flop, out side, second inverter
+     - 0.202
+     - 0.294
+     - 0.162
+   * - Flop, outb side, first inverter
+     - 0.240
+     - 0.352
+     - 0.193
+   * - Flop, outb side, second inverter
+     - 0.164
+     - 0.259
+     - 0.123
+   * - Pair
+     - 0.021
+     - 0.044
+     - 0.018
+   * - Path (limit 1.5)
+     - 1.157
+     - 1.607
+     - 1.043
+   * - CPU s
+     - 44.5
+     - 44.9
+     - 35.8
 
 Sense flip-flop
 ---------------
@@ -293,4 +477,6 @@ bear on this datasheet:
 - The cell bench's delays have not been shown within 2 ps of the sweep's edges.
 - At the crossing of ss, 1.08 V and 100 C the DAC's compliance and the hit tree's leaf edge
   miss the plan's margins.
+- On the drawn slice the code-0 edge comes 862 ps after the phase pin at slow_cold, past
+  the phase's fall at 800 ps. Code 0 lies outside the calibrated window.
 - The calibration logic and its model are not built.

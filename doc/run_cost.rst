@@ -8,7 +8,56 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-@CI@
+Figures from ``bash .ci/run`` on a clean clone at commit 7845ace, on the 8-core development
+machine with an empty HOME. CPU seconds are ngspice's analysis time of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Devices
+     - CPU s at tt
+     - CPU s at slow_cold
+     - CPU s at fast_hot
+     - CPU s
+   * - sweep (turnip.toml)
+     - 753
+     - 1021
+     - 900
+     - 1032
+     - 2954
+   * - cell (turnip.toml)
+     - 175
+     - 971
+     - 921
+     - 856
+     - 2748
+   * - jitter (turnip.toml)
+     - 177
+     - 44
+     - 45
+     - 36
+     - 125
+   * - slice (slice.toml)
+     - 181
+     - 62
+     - 61
+     - 61
+     - 184
+   * - fault dac_bit2_on_bit3 (slice bench)
+     - 
+     - 72
+     - 65
+     - 70
+     - 207
+
+The simulations add up to 6217 CPU s. DRC, LVS and extraction of the slice took 16 s and
+the tests 13 s, so the run costs about 104 CPU minutes. That is over the ceiling of 90 CPU
+minutes set for this stage, and is listed in ``signoff/pending``. The sweep and the cell
+bench take nine tenths of it. A two-core machine should need about 52 minutes (an estimate,
+not a run), inside CI's 120.
+
+The whole of ``bash .ci/run`` took 1265 s of wall time, the Python packages' install included.
 
 Choices that bound it
 ---------------------

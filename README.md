@@ -23,24 +23,31 @@ at every corner.
 
 ## Results
 
-Figures from `signoff run signoff/turnip.toml` at commit 5edfe1d. Every figure is from the
-schematic with estimated wire loads; nothing is drawn or extracted yet. The worst corner is
-given where a row holds at every corner.
+Figures from `bash .ci/run` on a clean clone at commit 7845ace, which runs `signoff run` on
+`signoff/slice.toml` and `signoff/turnip.toml`. The slice (delay cell, DAC and flip-flop) is
+drawn, and every channel bench simulates its extracted netlist in all five positions. The
+phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
+why `signoff` labels the channel's rows "on the schematic". The worst corner is given where a
+row holds at every corner. The drawn slice passes DRC, LVS and extraction, and
+`signoff run signoff/slice.toml` ends SIGNOFF PASS with both of its planted faults caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Monotone thermometer codes, all levels seen, typical (function_typical) | 0 errors | 0 | tt | met, schematic |
-| The same at every corner (function) | 0 errors | 0 | all three | met, schematic |
-| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.29 mW | tt | missed, schematic (pending) |
-| Delay-cell span above its minimum (cell_span) | at least 160 ps | 364 ps | slow_cold | met, schematic |
-| Largest code step within that span (cell_step) | at most 6 ps | 2.01 ps | slow_cold | met, schematic |
-| Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.299 ps/mV | slow_cold | met, schematic |
-| Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 0.99 ps rms | slow_cold | met, schematic (estimate from .noise) |
-| Jitter stretch goal | at most 0.8 ps rms | 0.99 ps rms | slow_cold | missed, stretch |
-| Calibration rows (trim_*), logic rows (logic_*, flow_*) | | | | not built yet (pending) |
+| Monotone thermometer codes, all levels seen, typical (function_typical) | 0 errors | 0 | tt | met |
+| The same at every corner (function) | 0 errors | 0 | all three | met |
+| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.28 mW | tt | missed (pending) |
+| Delay-cell span above its minimum (cell_span) | at least 160 ps | 511 ps | fast_hot | met |
+| Largest code step within that span (cell_step) | at most 6 ps | 2.39 ps | slow_cold | met |
+| Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.345 ps/mV | slow_cold | met |
+| Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.61 ps rms | slow_cold | missed (pending) |
+| Jitter stretch goal | at most 0.8 ps rms | 1.61 ps rms | slow_cold | missed, stretch |
+| Drawn slice alone, span (slice_span) | at least 160 ps | 510 ps | fast_hot | met |
+| Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.43 ps | slow_cold | met |
+| Calibration rows (trim_*), logic rows (logic_*, flow_*) |  |  |  | not built yet (pending) |
 
-With the hand-set codes the sweep reads bins of 45, 50, 50 and 55 ps at tt, in 5 ps steps.
-`signoff/pending` lists every row not met and every part not built, with its reason.
+With the hand-set codes the sweep reads bins of 45, 45, 45, 65 ps at tt, in 5 ps steps; calibration,
+not built yet, is what brings them to 50 ps. `signoff/pending` lists every row not met and
+every part not built, with its reason.
 
 ## Running it
 
