@@ -29,9 +29,14 @@ proc pad_half {l} {
 # gencell places an instance by its bounding box, so the cell is placed again by its
 # own origin, which sits 0.095 um below the diffusion centre for a bottom gate contact.
 proc place_device {name model w l nf x y} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$model gen_$name w $w l $l nf $nf guard 0 \
+    place_generated $name $x $y $model w $w l $l nf $nf guard 0 \
         viasrc 0 viadrn 0 viagate 0 conn_gates 0 topc 0 botc 1 doports 0 full_metal 1
+}
+
+# A generated cell, re-placed by its origin on the grid and named as in the schematic
+proc place_generated {name x y model args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$model gen_$name {*}$args
     select cell gen_$name
     set def [instance list celldef gen_$name]
     delete
@@ -478,15 +483,7 @@ proc stack_to_metal5 {x y} {
 # The bottom plate (Metal5) sits on vss trunks; the top plate leaves through TopMetal1
 # to a Metal5 island beyond the plate and drops to its net's trunk.
 proc place_cap {name side x y bottom_net top_net island_y} {
-    box 0 0 0 0
-    magic::gencell sg13g2::cap_cmim gen_$name w $side l $side
-    select cell gen_$name
-    set def [instance list celldef gen_$name]
-    delete
-    box [on_grid $x] [on_grid $y] [on_grid $x] [on_grid $y]
-    getcell $def child 0 0
-    identify $name
-    select clear
+    place_generated $name $x $y cap_cmim w $side l $side
 
     set half [expr {$side / 2.0 + 0.6}]
     foreach trunk $::trunks {
