@@ -4,10 +4,10 @@
 * STARVING MIRROR
 * The starving device's channel charge changes on every edge, as its drain steps from
 * vss into saturation and back, and the kick lifts iin for the length of the ramp. The
-* node finds its running level some periods after the operating point, so benches
-* time the third edge or later. Without the MIM the creep was shorter, but the DAC and
-* mirror noise reached the ramp unfiltered and the path jitter rose to 1.64 ps at
-* slow_cold.
+* node finds its running level 15 to 20 periods after the operating point, so the cell
+* bench times its anchor codes in the running state. Without the MIM the creep was
+* shorter, but the DAC and mirror noise reached the ramp unfiltered and the path jitter
+* rose to 1.64 ps at slow_cold.
 xdiode iin iin vss vss sg13_lv_nmos w=5u l=1u ; 20 to 70 uA from the DAC
 xstarve starve_drain iin vss vss sg13_lv_nmos w=15u l=1u ng=3 ; three diodes wide, gain 3, about 2 % gain matching
 xcap_mirror iin vss cap_cmim w=26u l=26u ; about 1 pF, filters the DAC and mirror noise
