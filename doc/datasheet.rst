@@ -18,7 +18,7 @@ Ports
 -----
 
 Pin capacitance is the charge drawn from the pin's driver over one rising and falling edge,
-divided by the swing (``pins`` bench in ``benches/blocks.toml``, schematic).
+divided by the swing (``signoff sim benches/blocks.toml pins`` at each corner, schematic). The run was made on an uncommitted tree between commits b37d054 and 95ef185, before the slice was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,8 @@ spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear
 are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
 hit_clk, as the calibration logic will capture it.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice).
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
+commit 7845ace (extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,8 @@ operating point and its first edge is timed. A few anchor codes are also run unt
 repeats within 0.2 ps, and their creep (the periodic delay less the first edge) is
 interpolated over the delay and added, so the delays below are those of the running state.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice).
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
+commit 7845ace (extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +203,8 @@ The slice bench (``signoff/slice.toml``) runs the extracted slice alone for sixt
 periods at codes 0 and 255, and one edge on each side of six DAC carries in the calibrated
 window.
 
-Figures from ``signoff run signoff/slice.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted).
+Figures from ``signoff run signoff/slice.toml`` in ``bash .ci/run`` on a clean clone at
+commit 7845ace (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +252,8 @@ calibrated window at each corner, which bounds every calibrated code. The DAC an
 on the starving mirror's gate moves both the ramp and the detector, so that shared part is
 added linearly and the rest as a root sum of squares. Noise counts from 1 kHz to 10 GHz.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at commit 7845ace (extracted slice), in ps rms.
+Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
+commit 7845ace (extracted slice), in ps rms.
 
 .. list-table::
    :header-rows: 1
@@ -322,8 +326,10 @@ Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean 
 Sense flip-flop
 ---------------
 
-The flip-flop was run with the slice's own edges (``flop_slice`` bench, schematic slice at
-slow_cold, out pulled up by the DAC copy), at the two ends of the calibrated window.
+The flip-flop was run with the slice's own edges (``signoff sim benches/blocks.toml
+flop_slice --corner slow_cold``, schematic slice, out pulled up by the DAC copy), at the two
+ends of the calibrated window. The run was made on an uncommitted tree between commits
+b37d054 and 95ef185, before the slice was drawn and before the layout fix of the load bias.
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +374,7 @@ Operating points
 ----------------
 
 Vds - Vdsat in mV, with the DAC at code 255 and the ramp held at the detector's trip (``op``
-bench, schematic). The switches work in triode by design.
+bench, schematic). The run was made on an uncommitted tree between commits b37d054 and 95ef185, before the slice was drawn. The switches work in triode by design.
 
 .. list-table::
    :header-rows: 1
@@ -413,8 +419,8 @@ reference stack. The unit current moves by under 1 %. At the crossing of ss, 1.0
 Mismatch
 --------
 
-Figures from ``make mismatch`` (fixed seeds, samples 1 to N, schematic), at the tree of
-commit b37d054.
+Figures from ``make mismatch`` (fixed seeds, samples 1 to N, schematic), made on an
+uncommitted tree between commits b37d054 and 69abd77.
 
 .. list-table::
    :header-rows: 1
