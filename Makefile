@@ -66,6 +66,22 @@ mismatch: venv
 	$(PYTHON) benches/mismatch_post.py build/mismatch > build/mismatch/figures.md
 	@cat build/mismatch/figures.md
 
+# POWER BY BLOCK
+# The channel with a supply for each block, at the three corners; not part of sign-off
+.PHONY: power
+power: venv extract
+	PYTHONPATH=$(CURDIR) python3 -m turnip.power_split circuits/turnip_channel.sp build/power/turnip_channel_split.sp
+	$(SIGNOFF) sim benches/power.toml power --corner tt,slow_cold,fast_hot -j 3 --out build/power/runs
+
+# CHANNEL EDGES
+# The channel at tt with the hit stepped 1 ps across each edge in the running state, and
+# the cell bench at tt, whose decision delays the edge post compares with the edges;
+# not part of sign-off. Runs in build/edges.
+.PHONY: edges
+edges: venv
+	$(SIGNOFF) sim $(CONFIG) cell --corner tt --out build/edges/cell
+	$(SIGNOFF) sim benches/edges.toml edges --corner tt --out build/edges/channel
+
 # CROSSED CORNERS
 # Each block's shortest bench at the crossings of process, supply, temperature and
 # passives in benches/crossings.toml; results in build/crossings, recorded in doc/

@@ -61,6 +61,10 @@ xcapture capture capture_n clk therm reset_n vdd 0 sg13g2_dfrbp_1
 * Sixteen periods. From the operating point the code-0 delay creeps up by about a
 * quarter less every period, still 1 ps a period at the tenth rise, so the delay is
 * taken on the sixteenth and the fifteenth shows the step that is left.
+* KLU solves the same equations faster. At tt it left both delays unchanged to 0.01 ps
+* and the carry step 0.02 ps off (commit 97bd42d).
+.option klu
+
 .tran 10p 25.6n
 
 .control

@@ -73,6 +73,11 @@ xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
 xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
 xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
 
+* KLU solves the same equations 15 % faster here. On 14 periods of the channel at tt it
+* moved no cell's edge by 0.01 ps (commit 97bd42d). It breaks .noise, so only the
+* transient benches take it.
+.option klu
+
 .tran 10p {t_stop}
 
 .control
