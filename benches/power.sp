@@ -96,7 +96,8 @@ end
 * A failed measure keeps its old value, so each starts from a value no block gives.
 let total = 0
 foreach block buf_early buf_late dummy2 dummy3 dummy4 bias tree slice1 slice2 slice3 slice4 slice5
-  let current = -vsupply_$block#branch
+  set source = vsupply_{$block}#branch
+  let current = -$source
   let average = 1
   meas tran average avg current from=$&t_from to=$&t_to
   if average = 1
@@ -121,10 +122,10 @@ foreach net early late
   let r80 = -1
   let f80 = -1
   let f20 = -1
-  meas tran r20 when v(xchannel.$net)=$&low rise=last
-  meas tran r80 when v(xchannel.$net)=$&high rise=last
-  meas tran f80 when v(xchannel.$net)=$&high fall=last
-  meas tran f20 when v(xchannel.$net)=$&low fall=last
+  meas tran r20 when v(xchannel.{$net})=$&low rise=last
+  meas tran r80 when v(xchannel.{$net})=$&high rise=last
+  meas tran f80 when v(xchannel.{$net})=$&high fall=last
+  meas tran f20 when v(xchannel.{$net})=$&low fall=last
   if r20 < 0 | r80 < 0 | f80 < 0 | f20 < 0
     echo "power: edge measure failed on $net"
     quit 1
@@ -141,10 +142,10 @@ foreach net clk1 clk3 clk5
   let r80 = -1
   let f80 = -1
   let f20 = -1
-  meas tran r20 when v(xchannel.$net)=$&low rise=last
-  meas tran r80 when v(xchannel.$net)=$&high rise=last
-  meas tran f80 when v(xchannel.$net)=$&high fall=last
-  meas tran f20 when v(xchannel.$net)=$&low fall=last
+  meas tran r20 when v(xchannel.{$net})=$&low rise=last
+  meas tran r80 when v(xchannel.{$net})=$&high rise=last
+  meas tran f80 when v(xchannel.{$net})=$&high fall=last
+  meas tran f20 when v(xchannel.{$net})=$&low fall=last
   if r20 < 0 | r80 < 0 | f80 < 0 | f20 < 0
     echo "power: edge measure failed on $net"
     quit 1

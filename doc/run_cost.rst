@@ -97,6 +97,10 @@ Choices that bound it
        - 12 %
        - 0.3 to 0.7 ps
        - no
+     * - KLU as the linear solver (extracted slice, 14 periods of the channel at tt, commit 97bd42d)
+       - 15 %
+       - under 0.01 ps
+       - yes, in the transient benches (KLU breaks .noise, so not in the jitter bench)
 
 Longer runs are make targets outside CI:
 
