@@ -79,7 +79,7 @@ power: venv extract
 # not part of sign-off. Runs in build/edges.
 .PHONY: edges
 edges: venv
-	$(SIGNOFF) sim $(CONFIG) cell --corner tt --out build/edges/cell
+	$(SIGNOFF) sim $(CONFIG) cell --corner tt --at hand_anchors=1 --out build/edges/cell
 	$(SIGNOFF) sim benches/edges.toml edges --corner tt --out build/edges/channel
 
 # CROSSED CORNERS

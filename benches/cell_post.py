@@ -18,7 +18,7 @@ def measure(report, folder, vdd, codes):
 
     # PERIODIC STATE
     # The sweep's first edges take the anchors' creep, the stepped supply the same creep
-    # as the corner supply. The falling edge is left as timed.
+    # as the corner supply.
     report.add("settle_ps", cell.largest_settle, anchors)
     report.attempt("settle_ps", cell.check_settled, anchors)
     report.add("creep_max_ps", cell.largest_creep, first_edge, anchors)
@@ -31,8 +31,12 @@ def measure(report, folder, vdd, codes):
     report.add("supply_ps_per_mv", cell.supply_slope, data, cell.CAL_WINDOW_PS)
     if code5 is not None:
         report.add("code5_margin_ps", cell.code5_margin, data.rise, code5)
+    report.add("fall_shift_ps", cell.fall_shift, anchors)
 
-    report.add("fall_shift_ps", cell.fall_shift, first_edge.fall)
+    # DECISION POINT
+    # The model and the channel edge bench take the delay to the crossing of the
+    # flip-flop's pair gates from these tables, so it must be there
+    report.attempt("decision", cell.decision_delays, first_edge, anchors)
 
 
 def main():

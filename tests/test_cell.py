@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import cell_text, run_post
+from conftest import run_post
 from turnip.measure import MeasureError
 from turnip.measure import cell
 
@@ -27,10 +27,16 @@ LOW_END = {254: 4.2, 152: 3.1, 100: 8.0, 20: 12.0}
 HIGH_END = {254: 3.1, 152: 4.2, 100: 8.0, 20: 12.0}
 
 
-def sweep_of(rise, slopes=None, fall=None, vdd=1.2):
-    fall = np.full(256, 300.0) if fall is None else fall
+def sweep_of(rise, slopes=None, vdd=1.2):
     stepped = {code: rise[code] + 10 * (slopes or {}).get(code, 0.12) for code in STEPPED}
-    return cell.CellSweep(rise=rise, fall=fall, stepped=stepped, vdd=vdd)
+    return cell.CellSweep(rise=rise, stepped=stepped, vdd=vdd)
+
+
+def cell_text(rise, stepped, vdd=1.2, step=0.010):
+    lines = ["code vdd rise_ps"]
+    lines += [f"{code} {vdd:g} {rise[code]:.4f}" for code in range(256)]
+    lines += [f"{code} {vdd + step:g} {delay:.4f}" for code, delay in sorted(stepped.items())]
+    return "\n".join(lines) + "\n"
 
 
 # SPAN AND STEPS
@@ -73,6 +79,16 @@ def test_supply_slope(slopes, worst):
     assert cell.supply_slope(data) == pytest.approx(worst)
 
 
+def test_supply_slope_needs_every_window_code():
+    data = sweep_of(delays(LOW_END))
+    for code in range(0, 92, 4):
+        del data.stepped[code]              # outside the window, not needed
+    assert cell.supply_slope(data) == pytest.approx(0.12)
+    del data.stepped[92]
+    with pytest.raises(MeasureError, match="first 92"):
+        cell.supply_slope(data)
+
+
 # CODE5 MARGIN AND FALL SHIFT
 
 def test_code5_margin(cases):
@@ -81,10 +97,12 @@ def test_code5_margin(cases):
     assert cell.code5_margin(delays(LOW_END), code5) == pytest.approx(55 * 1.5 + 2.7)
 
 
-def test_fall_shift():
-    fall = 310 + 0.02 * np.arange(256)
-    fall[40] = 303.0
-    assert cell.fall_shift(fall) == pytest.approx(12.1)
+def test_fall_shift(tmp_path):
+    rise = delays(LOW_END)
+    fall = {code: 310 + 0.02 * code for code in ANCHORS}
+    fall[32] = 303.0
+    anchors = anchors_of(tmp_path, rise, rise + 3, fall=fall)
+    assert cell.fall_shift(anchors) == pytest.approx(315.1 - 303.0)
 
 
 @pytest.mark.parametrize("text", [
@@ -106,7 +124,7 @@ def test_read_cell(tmp_path):
     rise = delays(LOW_END)
     path = tmp_path / "cell.txt"
     stepped = {code: rise[code] + 1 for code in STEPPED}
-    path.write_text(cell_text(rise, np.full(256, 300.0), stepped))
+    path.write_text(cell_text(rise, stepped))
     data = cell.read_cell(path, 1.2)
     assert data.rise == pytest.approx(rise, abs=1e-4)
     assert data.stepped[255] == pytest.approx(151.0)
@@ -115,7 +133,7 @@ def test_read_cell(tmp_path):
 def good_rows():
     rise = delays(LOW_END)
     stepped = {code: rise[code] + 1 for code in STEPPED}
-    return cell_text(rise, np.full(256, 300.0), stepped).splitlines()
+    return cell_text(rise, stepped).splitlines()
 
 
 def drop(rows, prefix, supply):
@@ -124,14 +142,13 @@ def drop(rows, prefix, supply):
 
 @pytest.mark.parametrize("edit, message", [
     (lambda rows: drop(rows, "17", "1.2"), "codes missing at 1.2"),
-    (lambda rows: drop(rows, "252", "1.21"), "stepped codes missing"),
-    (lambda rows: rows + ["17 1.2 400 300"], "twice"),
+    (lambda rows: rows + ["17 1.2 400"], "twice"),
+    (lambda rows: rows + ["252 1.21 160"], "twice at the stepped supply"),
     (lambda rows: [row.replace(" 1.21 ", " 1.22 ") for row in rows], "neither"),
-    (lambda rows: rows[:5] + ["5 1.2 failed 300"] + rows[6:], "non-numeric"),
-    (lambda rows: [rows[0].replace(" fall_ps", "")] + [row.rsplit(" ", 1)[0] for row in rows[1:]],
-     "no column 'fall_ps'"),
+    (lambda rows: rows[:5] + ["5 1.2 failed"] + rows[6:], "non-numeric"),
+    (lambda rows: [rows[0].replace(" rise_ps", " fall_ps")] + rows[1:], "no column 'rise_ps'"),
     (lambda rows: rows[:1], "no data rows"),
-    (lambda rows: rows[:5] + ["5 1.2 -1 300"] + rows[6:], "negative"),
+    (lambda rows: rows[:5] + ["5 1.2 -1"] + rows[6:], "negative"),
 ])
 def test_garbled_cell_file_fails(tmp_path, edit, message):
     path = tmp_path / "cell.txt"
@@ -157,10 +174,20 @@ def linear_creep(rise):
     return 2.0 + 0.05 * (np.asarray(rise) - 150.0)
 
 
-def anchor_text(rise, periodic, settle=0.05, vdd=1.2, codes=ANCHORS):
-    lines = ["code vdd first_ps periodic_ps settle_ps"]
-    lines += [f"{code} {vdd:g} {rise[code]:.4f} {periodic[code]:.4f} {settle:.4f}"
-              for code in codes]
+def anchor_text(rise, periodic, settle=0.05, vdd=1.2, codes=ANCHORS, decision=200.0,
+                undecided=(), fall=None):
+    """Anchors whose pair gates cross decision ps after out, except at the undecided codes."""
+    lines = ["code vdd periods first_ps periodic_ps settle_ps first_decision_ps decision_ps "
+             "decision_settle_ps fall_ps"]
+    for code in codes:
+        offset = decision(code) if callable(decision) else decision
+        if code in undecided:
+            decided = "-1 -1 -1"
+        else:
+            decided = f"{rise[code] + offset:.4f} {periodic[code] + offset:.4f} {settle:.4f}"
+        falling = 310.0 if fall is None else fall[code]
+        lines.append(f"{code} {vdd:g} 12 {rise[code]:.4f} {periodic[code]:.4f} {settle:.4f} "
+                     f"{decided} {falling:.4f}")
     return "\n".join(lines) + "\n"
 
 
@@ -182,7 +209,6 @@ def test_creep_is_added_back(tmp_path):
     assert data.rise == pytest.approx(rise + linear_creep(rise), abs=1e-3)
     assert data.stepped[100] == pytest.approx(first_edge.stepped[100] + linear_creep(rise[100]),
                                               abs=1e-3)
-    assert data.fall == pytest.approx(first_edge.fall)
     assert cell.largest_creep(first_edge, anchors) == pytest.approx(linear_creep(rise[0]),
                                                                      abs=1e-3)
 
@@ -215,6 +241,50 @@ def test_settling_beyond_the_limit_fails(tmp_path):
         cell.check_settled(anchors)
 
 
+def test_settling_at_the_pair_gates_counts(tmp_path):
+    rise = delays(LOW_END)
+    path = tmp_path / "anchors.txt"
+    rows = anchor_text(rise, rise + 3, settle=0.1).splitlines()
+    rows[4] = rows[4].rsplit(" ", 2)[0] + " 0.3000 310.0000"     # code 48 at the pair gates
+    path.write_text("\n".join(rows) + "\n")
+    anchors = cell.read_anchors(path, 1.2, (200,))
+    assert cell.largest_settle(anchors) == pytest.approx(0.3)
+    with pytest.raises(MeasureError, match="code 48 .* at pair gates"):
+        cell.check_settled(anchors)
+
+
+# DECISION DELAYS
+
+def test_decision_follows_the_anchors(tmp_path):
+    rise = delays(LOW_END)
+
+    # The pair gates cross 200 ps after out at 150 ps, 0.1 ps later for every ps of delay
+    def offset(code):
+        return 200.0 + 0.1 * (rise[code] + 3 - 150.0)
+
+    anchors = anchors_of(tmp_path, rise, rise + 3, decision=offset, undecided=(0,))
+    decision = cell.decision_delays(sweep_of(rise), anchors)
+    expected = rise + 3 + 200.0 + 0.1 * (rise + 3 - 150.0)
+    decided = rise <= rise[16]
+    assert decision[decided] == pytest.approx(expected[decided], abs=1e-3)
+    assert np.all(np.isnan(decision[~decided]))
+    assert decision[200] - decision[255] == pytest.approx(1.1 * (rise[200] - rise[255]), abs=1e-3)
+
+
+def test_decision_missing_at_a_fast_anchor_fails(tmp_path):
+    rise = delays(LOW_END)
+    anchors = anchors_of(tmp_path, rise, rise + 3, undecided=(0, 128))
+    with pytest.raises(MeasureError, match="code 128"):
+        cell.decision_delays(sweep_of(rise), anchors)
+
+
+def test_decision_needs_two_anchors(tmp_path):
+    rise = delays(LOW_END)
+    anchors = anchors_of(tmp_path, rise, rise + 3, undecided=tuple(ANCHORS[:-1]))
+    with pytest.raises(MeasureError, match="fewer than two"):
+        cell.decision_delays(sweep_of(rise), anchors)
+
+
 def good_anchor_rows():
     rise = delays(LOW_END)
     return anchor_text(rise, rise + 3).splitlines()
@@ -225,10 +295,17 @@ def good_anchor_rows():
     (lambda rows: [row for row in rows if not row.startswith("200 ")], "anchor codes missing"),
     (lambda rows: rows + [rows[3]], "twice"),
     (lambda rows: rows[:3] + [rows[3].replace(" 1.2 ", " 1.21 ")] + rows[4:], "supply"),
-    (lambda rows: rows[:3] + ["32 1.2 failed failed failed"] + rows[4:], "non-numeric"),
-    (lambda rows: rows[:3] + ["32 1.2 -1 400 0.1"] + rows[4:], "negative"),
-    (lambda rows: rows[:3] + ["32.5 1.2 400 403 0.1"] + rows[4:], "whole numbers"),
-    (lambda rows: [row.rsplit(" ", 1)[0] for row in rows], "settle_ps"),
+    (lambda rows: rows[:3] + ["32 1.2 12" + " failed" * 7] + rows[4:], "non-numeric"),
+    (lambda rows: rows[:3] + ["32 1.2 12 -1 400 0.1 600 600 0.1 310"] + rows[4:], "negative"),
+    (lambda rows: rows[:3] + ["32.5 1.2 12 400 403 0.1 600 603 0.1 310"] + rows[4:],
+     "whole numbers"),
+    (lambda rows: rows[:3] + ["32 1.2 12 400 403 0.1 600 -1 0.1 310"] + rows[4:],
+     "only some of its columns"),
+    (lambda rows: rows[:3] + ["32 1.2 12 400 403 0.1 600 603 -0.1 310"] + rows[4:],
+     "decision_settle_ps"),
+    (lambda rows: rows[:3] + ["32 1.2 12 400 403 0.1 600 603 0.1 0"] + rows[4:], "zero"),
+    (lambda rows: [rows[0].replace(" fall_ps", "")] + [row.rsplit(" ", 1)[0] for row in rows[1:]],
+     "fall_ps"),
     (lambda rows: rows[:1], "no data rows"),
 ])
 def test_garbled_anchor_file_fails(tmp_path, edit, message):
