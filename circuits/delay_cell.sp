@@ -15,7 +15,7 @@ xcap_mirror iin vss cap_cmim w=26u l=26u ; about 1 pF, filters the DAC and mirro
 * STARVED STAGE
 xpullup ramp in vdd vdd sg13_lv_pmos w=1u l=0.13u ; recharges the ramp node inside the low half period, small input load
 xswitch ramp in starve_drain vss sg13_lv_nmos w=6u l=0.13u ng=3 ; low drop at slow_cold, narrower moves the top-code supply slope there past -0.35 ps/mV
-xcap_ramp ramp vss cap_cmim w=4.8u l=4.8u ; about 34 fF, with 20 fF of devices
+xcap_ramp ramp vss cap_cmim w=4.0u l=4.0u ; about 24 fF, with about 25 fF of devices and 7 fF of wire
 
 * DETECTOR
 * out is pulled up by a copy of the DAC current and held low by xdet_ramp until the
@@ -27,7 +27,7 @@ xcap_ramp ramp vss cap_cmim w=4.8u l=4.8u ; about 34 fF, with 20 fF of devices
 * against more than ten at a sixteenth.
 xinv_p in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u ; only drives the enable and reset gates
 xinv_n in_n in vss vss sg13_lv_nmos w=1u l=0.2u ; 0.2 um for its lower threshold at slow_cold
-xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=0.5u ; half of xdiode, 10 to 35 uA of static current
+xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=0.5u ; static, 7.7 uA at code 51 at slow_cold
 xbias_p load_bias load_bias vdd vdd sg13_lv_pmos w=4u l=0.5u ; diode for the load copy, long for low CLM
 xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; four times xbias_p, load current twice the DAC current
 
@@ -36,8 +36,13 @@ xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; four times 
 * slope there is 0.29 ps/mV instead of 0.42. At slow_cold it barely conducts before the
 * trip, where the slope is already low.
 xdet_lift det_src ramp vdd vdd sg13_lv_pmos w=1u l=0.13u ; sets the fast_hot supply slope, then holds out at the rail once the ramp is low
-xdet_en out in_n det_src vdd sg13_lv_pmos w=4u l=0.13u ; load on only while the phase is high
-xdet_ramp out ramp vss vss sg13_lv_nmos w=3u l=0.2u ; wide against the load copy, so the trip sits just above the threshold
+
+* xdet_ramp was doubled from 3 um for a sharper out edge at the trip. Its lower trip
+* makes every ramp longer, so the ramp MIM went from 34 to 24 fF to keep the delays.
+* With the shorter out wire of the drawing they took the slow_cold path jitter of the
+* drawn slice from 1.61 to 1.36 ps.
+xdet_en out in_n det_src vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; load on only while the phase is high, one drain on out
+xdet_ramp out ramp vss vss sg13_lv_nmos w=6u l=0.2u ng=2 ; trip just above the threshold, one drain on out
 xdet_reset out in_n vss vss sg13_lv_nmos w=1u l=0.2u ; clears out on the falling phase, independent of the ramp
 
 * There is no keeper on out. Its positive feedback at the trip made the .noise estimate

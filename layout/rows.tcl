@@ -130,8 +130,9 @@ proc row_height {row} {
 }
 
 # Devices are spread evenly over the width, which lets short tracks share a height, or
-# packed to one side (pack left or right) where a node must stay light. A row that does
-# not fit is an error in the tables.
+# packed to one side (pack left or right) where a node must stay light. A packed row may
+# leave extra space before named devices (shift), to line them up with the row above.
+# A row that does not fit is an error in the tables.
 proc pack_rows {} {
     global rows slice_width device_gap edge
     for {set r 0} {$r < [llength $rows]} {incr r} {
@@ -139,6 +140,9 @@ proc pack_rows {} {
         set devices [dict get $row devices]
         set total 0
         foreach device $devices {set total [expr {$total + [device_span $device]}]}
+        if {[dict exists $row shift]} {
+            foreach {name gap} [dict get $row shift] {set total [expr {$total + $gap}]}
+        }
         set free [expr {$slice_width - 2 * $edge - $total}]
         if {[llength $devices] && $free < $device_gap * ([llength $devices] - 1)} {
             error "row $r is [expr {$total + $device_gap * ([llength $devices] - 1)}] um long"
@@ -153,6 +157,9 @@ proc pack_rows {} {
         set packed {}
         foreach device $devices {
             set span [device_span $device]
+            if {[dict exists $row shift [dict get $device name]]} {
+                set x [expr {$x + [dict get $row shift [dict get $device name]]}]
+            }
             dict set device x [on_grid [expr {$x + $span / 2.0}]]
             lappend packed $device
             set x [expr {$x + $span + $gap}]
@@ -179,7 +186,7 @@ proc channel_groups {} {
 }
 
 proc plan_trunks {} {
-    global rows ports supplies slice_width pitch_trunk trunks groups
+    global rows ports supplies slice_width pitch_trunk trunks groups trunk_at
     set count [llength $rows]
     set seen [dict create]
     set where [dict create]
@@ -225,9 +232,10 @@ proc plan_trunks {} {
     set trunks [dict create]
     foreach trunk $wanted {
         lassign $trunk net low high copy
-        # near the net's connections, so that its tracks stay short
+        # near the net's connections, so that its tracks stay short, or where the tables say
         set xs [dict get $where $net]
         set middle [expr {([tcl::mathfunc::max {*}$xs] + [tcl::mathfunc::min {*}$xs]) / 2.0}]
+        if {[dict exists $trunk_at $net]} {set middle [dict get $trunk_at $net]}
         set prefer [expr {round(($middle - 0.5) / $pitch_trunk)}]
         if {[dict exists $supplies $net]} {
             set prefer [expr {int(($copy + 0.5) * $slots / [dict get $supplies $net])}]
@@ -249,15 +257,17 @@ proc plan_trunks {} {
 }
 
 # A slot is free where no trunk overlaps it. A quiet net's trunk (a bias) also keeps
-# other signal trunks quiet_gap slots away, while supplies may run beside it.
+# other signal trunks quiet_gap slots away, while supplies may run beside it. A spaced
+# net's trunk (a slow edge) keeps every other trunk, supplies included, a slot away.
 proc slot_free {used s net low high} {
-    global supplies quiet quiet_gap
+    global supplies quiet quiet_gap spaced
     for {set d -$quiet_gap} {$d <= $quiet_gap} {incr d} {
         if {![dict exists $used [expr {$s + $d}]]} continue
         foreach taken [dict get $used [expr {$s + $d}]] {
             lassign $taken a b other
             if {$low > $b || $high < $a} continue
             if {$d == 0} {return 0}
+            if {abs($d) == 1 && ($net in $spaced || $other in $spaced)} {return 0}
             if {[dict exists $supplies $net] || [dict exists $supplies $other]} continue
             if {($net in $quiet) != ($other in $quiet)} {return 0}
         }

@@ -8,6 +8,8 @@ set ports {phase clk vbp vbc b0 b1 b2 b3 b4 b5 b6 b7 therm therm_n vdd vss}
 set supplies [dict create vdd 3 vss 3]
 set quiet {load_bias}       ;# bias nets kept clear of switching trunks
 set quiet_gap 2             ;# slots
+set spaced {out outb inp_b inn_b}   ;# slow edges, trunks kept a slot clear of others
+set trunk_at {ramp 2.6}     ;# um, by the switch rather than midway to the detector
 
 # DEVICE TABLES
 # name  w (per finger)  l  diffusion nets, left to right  gate nets
@@ -49,18 +51,19 @@ set flop_p {
 }
 
 # Delay cell, with the flip-flop's first input inverters. The detector output is pulled
-# up by a copy of the DAC current, so out and outb stay within these rows, and the ramp
-# devices sit above one another for a light ramp node. The load copy's diode sits beside
-# its mirror, and load_bias leaves on the left, clear of outb and inp_b. With outb's
-# trunk beside load_bias (2 fF), the detector held at its trip closed a loop through the
-# complement, and its noise peaked tenfold near 100 MHz.
+# up by a copy of the DAC current, so out and outb stay within these rows. The NMOS row
+# from xdet_ramp on is shifted under the enable device, which cut out's wire from 8.7 to
+# 5.5 fF, and the ramp trunk stays by the switch with one track out to xdet_ramp's gate.
+# The load copy's diode sits beside its mirror, and load_bias leaves on the left, clear
+# of outb and inp_b. With outb's trunk beside load_bias (2 fF), the detector held at its
+# trip closed a loop through the complement, and its noise peaked tenfold near 100 MHz.
 set cell_p {
     xinv_p 1.0 0.13 {in_n vdd} {phase}
     xpullup 1.0 0.13 {vdd ramp} {phase}
     xdet_lift 1.0 0.13 {det_src vdd} {ramp}
     xdet_load 4.0 0.5 {det_src vdd det_src vdd det_src} {load_bias load_bias load_bias load_bias}
     xbias_p 4.0 0.5 {vdd load_bias} {load_bias}
-    xdet_en 4.0 0.13 {det_src out} {in_n}
+    xdet_en 2.0 0.13 {det_src out det_src} {in_n in_n}
     xoutb_p 2.0 0.13 {vdd outb} {out}
     xbuf1_pp 1.2 0.13 {vdd inp_b} {out}
     xbuf1_pn 1.2 0.13 {inn_b vdd} {outb}
@@ -69,7 +72,7 @@ set cell_p {
 set cell_n {
     xinv_n 1.0 0.2 {in_n vss} {phase}
     xswitch 2.0 0.13 {ramp starve_drain ramp starve_drain} {phase phase phase}
-    xdet_ramp 3.0 0.2 {vss out} {ramp}
+    xdet_ramp 3.0 0.2 {vss out vss} {ramp ramp}
     xdet_reset 1.0 0.2 {out vss} {in_n}
     xoutb_n 1.0 0.2 {vss outb} {out}
     xbuf1_np 0.6 0.13 {vss inp_b} {out}
@@ -84,7 +87,7 @@ set mirror_n {
     xmirror 2.5 1.0 {vss vss starve_drain vss iin vss starve_drain vss starve_drain vss vss} {vss iin iin iin iin iin iin iin iin vss}
 }
 set cap_mirror 26.0         ;# about 1 pF, iin to vss, side in um (0 where the cell has none)
-set cap_ramp 4.8            ;# about 34 fF, ramp to vss
+set cap_ramp 4.0            ;# about 24 fF, ramp to vss
 
 # DAC
 # Bit inverters, then per bit: source units of 0.8/3 drawn two to a 1.6 um finger,
@@ -241,7 +244,7 @@ if {[catch {
     lappend rows [tap_row ntap vdd]
     set row_cell_p [llength $rows]
     lappend rows [dict replace [table_row pmos $cell_p] pack left]
-    lappend rows [dict replace [table_row nmos $cell_n] pack left]
+    lappend rows [dict replace [table_row nmos $cell_n] pack left shift {xdet_ramp 5.0}]
     set mirror [table_row nmos $mirror_n]
     dict lappend mirror devices {*}[dict get [inverter_row nmos] devices]
     lappend rows [dict replace $mirror pack left]
