@@ -9,9 +9,9 @@ TURNIP channel sweep: hand-set codes, hit sliding 5 ps a cycle across the five e
 .param period = 1.6n
 .param step = 5p
 * The window holds the five edges with 50 ps to spare at each locked corner, which the
-* supply names here. Edges sit at 422 to 622 ps at tt, 491 to 690 ps at slow_cold and 379
-* to 579 ps at fast_hot (extracted slice, codes of 145, 110, 83, 63 and 145).
-.param hit_start = {vdd < 1.14 ? 440p : (vdd > 1.26 ? 325p : 370p)}
+* supply names here. Edges sit at 401 to 601 ps at tt, about 451 to 655 ps at slow_cold and
+* 384 to 584 ps at fast_hot (extracted slice, hand-set codes, commit cd9482c).
+.param hit_start = {vdd < 1.14 ? 385p : (vdd > 1.26 ? 325p : 340p)}
 .param hit_stop = {hit_start + 305p}
 .param cycles = {floor((hit_stop - hit_start) / step) + 1}
 * The phases run four periods before the first hit. From the operating point the first
