@@ -85,8 +85,9 @@ spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear
 are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
 hit_clk, as the calibration logic will capture it.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
-commit 7845ace (extracted slice).
+Figures from ``signoff sim signoff/turnip.toml sweep`` at commit 1cd9db8 (tt and slow_cold)
+and from ``signoff run signoff/turnip.toml`` at commit cd9482c (fast_hot, whose window did not
+move since), extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -104,54 +105,148 @@ commit 7845ace (extracted slice).
      - 50.0
      - 45.0
    * - Bin 2 (ps)
-     - 45.0
-     - 55.0
      - 40.0
+     - 50.0
+     - 45.0
    * - Bin 3 (ps)
      - 45.0
-     - 55.0
+     - 45.0
      - 40.0
    * - Bin 4 (ps)
-     - 65.0
-     - 40.0
-     - 75.0
+     - 70.0
+     - 55.0
+     - 70.0
    * - Power, a hit every cycle (mW, limit 2 at tt)
-     - 2.28
-     - 1.80
-     - 2.90
+     - 2.21
+     - 1.74
+     - 2.83
    * - Latest therm crossing after the hit pin (ps)
-     - 495.6
-     - 736.0
-     - 333.4
+     - 503.6
+     - 891.5
+     - 333.5
    * - CPU s
-     - 1020.9
-     - 900.4
-     - 1032.5
+     - 925.2
+     - 839.3
+     - 1090.8
 
 .. image:: sweep_codes_tt.png
 
 The hand-set codes are one group for the three corners. The drawn slice spreads bins 1 to 3
-about 1.3 times wider at slow_cold than at fast_hot, while edges 1 and 5 stay 200 ps apart,
-so the codes aim at bins of about 45, 45, 45 and 65 ps at tt. Calibration is what brings
-every bin to 50 ps.
+about 1.1 times wider at slow_cold than at fast_hot, while edges 1 and 5 stay 200 ps apart,
+so the codes give bins of 40 to 50 ps and a last bin of 55 to 70 ps. Calibration is what
+brings every bin to 50 ps.
+
+Power by block
+--------------
+
+The power bench (``make power``) runs the channel with a supply for each block, a hit every
+cycle about 100 ps after edge 1, and averages eight periods after eight from the operating
+point. It also gives the slowest 20 to 80 % edge of the phase nets at the cells and of the
+hit tree's leaves, against which the buffers and the tree are sized.
+
+Figures from ``make power`` (``signoff sim benches/power.toml power``) at commit cd9482c
+(extracted slice), in mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Phase buffers, early and late
+     - 0.371
+     - 0.291
+     - 0.472
+   * - Dummy cell inputs on the late net
+     - 0.029
+     - 0.023
+     - 0.038
+   * - Bias mirror
+     - 0.037
+     - 0.033
+     - 0.041
+   * - Hit tree
+     - 0.291
+     - 0.227
+     - 0.374
+   * - Slices 1 to 5, each
+     - 0.288 to 0.328
+     - 0.227 to 0.241
+     - 0.374 to 0.388
+   * - Total
+     - 2.243
+     - 1.743
+     - 2.825
+   * - Slowest phase-net edge (ps, budget 40 at slow_cold)
+     - 25.9
+     - 35.9
+     - 21.3
+   * - Slowest leaf edge (ps, budget 30 at slow_cold)
+     - 25.1
+     - 34.6
+     - 20.2
+
+The total differs from the sweep's figure because the hit stays at one place. Over half of
+what the phase buffers and the hit tree switch is their own drains and gates, and both are at
+or over their edge budgets, so the power row is open (see Open items).
 
 Delay cell
 ----------
 
 Each cell is a current-starved stage whose pull-down mirrors its DAC current with a gain of
-3 into a 34 fF ramp node. A detector with an NMOS-threshold trip turns the ramp into the
+3 into a 24 fF ramp node. A detector with an NMOS-threshold trip turns the ramp into the
 rising sub-phase, and the falling phase resets it directly. The DAC has a fixed base of 96
 units of 0.2 uA and eight binary bits (1 to 128 units), each a cascoded PMOS source with a
 PMOS switch. The starving mirror's gate carries a 1 pF MIM capacitor, which filters the DAC
 and mirror noise.
 
 The cell bench runs one slice (extracted) behind a phase buffer. Every code starts from its
-operating point and its first edge is timed. A few anchor codes are also run until the edge
-repeats within 0.2 ps, and their creep (the periodic delay less the first edge) is
-interpolated over the delay and added, so the delays below are those of the running state.
+operating point and its first rising edge on out is timed. Five anchor codes (0, 48, 192,
+255 and code 5) are also run until two periods in a row agree within 0.1 ps. Their creep
+(the running delay less the first edge) is interpolated over the delay and added, so the
+delays below are those of the running state. The supply is stepped by 10 mV on every fourth
+code of the calibrated window, and the falling edge is timed at the anchors.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
-commit 7845ace (extracted slice).
+The flip-flop decides where its pair's gates cross, after its two input inverters, and those
+take longer on the slower out edge of a low code. The anchors are timed there as well, and
+that lag is interpolated in the same way to give each code's decision delay, which is what
+the model is fitted to. The rows stay on out. The channel edge bench (``make edges``) steps
+the hit 1 ps a period across each edge of the running channel at tt with the hand-set codes.
+Each edge is then known to about 0.55 ps. Figures from ``make edges`` at commit cd9482c
+(extracted slice, tt, hand-set codes), with cell 1's edge and delay as the common reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Code
+     - Channel edge after the phase pin (ps)
+     - Cell bench decision delay less the channel's, spacing from cell 1 (ps)
+   * - 1
+     - 145
+     - 401.4
+     - 0
+   * - 2
+     - 116
+     - 444.9
+     - 0.01
+   * - 3
+     - 93
+     - 488.2
+     - -0.05
+   * - 4
+     - 75
+     - 529.3
+     - -0.89
+   * - 5 (late phase)
+     - 145
+     - 602.1
+     - 0.66
+
+
+Figures from ``signoff run signoff/turnip.toml`` at commit cd9482c (extracted slice), run on
+the 8-core development machine beside other runs, which inflates the CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -161,41 +256,41 @@ commit 7845ace (extracted slice).
      - slow_cold
      - fast_hot
    * - Span above the minimum (ps, at least 160)
-     - 532.4
-     - 575.9
-     - 510.5
+     - 512.1
+     - 537.4
+     - 529.8
    * - Largest step within 160 ps of the minimum (ps, at most 6)
-     - 1.91
-     - 2.39
-     - 1.92
+     - 1.93
+     - 2.05
+     - 2.00
    * - Largest step within 260 ps of the minimum (ps)
-     - 3.06
-     - 3.67
-     - 3.14
+     - 3.18
+     - 3.08
+     - 3.20
    * - Supply slope over the 260 ps window (ps/mV, at most 0.4)
-     - 0.152
-     - 0.345
-     - 0.248
+     - 0.175
+     - 0.273
+     - 0.282
    * - D(code5) above the minimum (ps, design 50)
-     - 98.7
-     - 68.8
-     - 95.9
-   * - Falling edge shift over all codes (ps)
-     - 29.0
-     - 51.3
-     - 21.0
+     - 91.3
+     - 83.5
+     - 95.1
+   * - Falling edge shift over the anchor codes (ps)
+     - 34.9
+     - 46.7
+     - 30.8
    * - Largest anchor creep (ps)
-     - 49.5
-     - 53.0
-     - 45.1
+     - 43.2
+     - 45.6
+     - 42.9
    * - Anchor edge still moving (ps)
-     - 0.17
-     - 0.18
-     - 0.14
+     - 0.10
+     - 0.10
+     - 0.09
    * - CPU s
-     - 971.3
-     - 920.8
-     - 855.6
+     - 647.9
+     - 651.0
+     - 564.0
 
 .. image:: cell_delay.png
 
@@ -203,8 +298,8 @@ The slice bench (``signoff/slice.toml``) runs the extracted slice alone for sixt
 periods at codes 0 and 255, and one edge on each side of six DAC carries in the calibrated
 window.
 
-Figures from ``signoff run signoff/slice.toml`` in ``bash .ci/run`` on a clean clone at
-commit 7845ace (extracted).
+Figures from ``signoff run signoff/slice.toml`` at commit cd9482c (extracted), run beside
+other runs.
 
 .. list-table::
    :header-rows: 1
@@ -214,24 +309,24 @@ commit 7845ace (extracted).
      - slow_cold
      - fast_hot
    * - Delay at code 0 (ps)
-     - 779.8
-     - 862.4
-     - 740.0
+     - 772.7
+     - 825.6
+     - 783.2
    * - Delay at code 255 (ps)
-     - 248.0
-     - 286.9
-     - 230.2
+     - 261.2
+     - 288.5
+     - 254.3
    * - Span (ps, at least 160)
-     - 531.8
-     - 575.5
-     - 509.9
+     - 511.5
+     - 537.1
+     - 528.9
    * - Largest step across six carries (ps, at most 6)
-     - 2.12
-     - 2.43
      - 2.07
+     - 2.18
+     - 2.15
    * - Last edge still moving (ps)
-     - 0.19
-     - 0.21
+     - 0.27
+     - 0.17
      - 0.27
    * - CPU s
      - 61.8
@@ -252,8 +347,8 @@ calibrated window at each corner, which bounds every calibrated code. The DAC an
 on the starving mirror's gate moves both the ramp and the detector, so that shared part is
 added linearly and the rest as a root sum of squares. Noise counts from 1 kHz to 10 GHz.
 
-Figures from ``signoff run signoff/turnip.toml`` in ``bash .ci/run`` on a clean clone at
-commit 7845ace (extracted slice), in ps rms.
+Figures from ``signoff run signoff/turnip.toml`` at commit cd9482c (extracted slice), in
+ps rms.
 
 .. list-table::
    :header-rows: 1
@@ -263,9 +358,9 @@ commit 7845ace (extracted slice), in ps rms.
      - slow_cold
      - fast_hot
    * - Cell 4 code (top of the window)
-     - 53
-     - 55
+     - 49
      - 51
+     - 54
    * - Phase buffer, first inverter
      - 0.039
      - 0.055
@@ -275,53 +370,53 @@ commit 7845ace (extracted slice), in ps rms.
      - 0.048
      - 0.025
    * - Starved ramp
-     - 0.561
-     - 0.520
-     - 0.601
+     - 0.611
+     - 0.546
+     - 0.647
    * - of which the mirror gate's share
-     - 0.283
-     - 0.255
-     - 0.297
+     - 0.314
+     - 0.267
+     - 0.332
    * - Detector (out)
-     - 0.761
-     - 1.228
-     - 0.637
+     - 0.581
+     - 0.962
+     - 0.478
    * - of which the mirror gate's share
-     - 0.218
-     - 0.385
-     - 0.134
+     - 0.138
+     - 0.264
+     - 0.080
    * - Complement (outb)
-     - 0.235
-     - 0.303
-     - 0.219
+     - 0.213
+     - 0.264
+     - 0.203
    * - Flop, out side, first inverter
-     - 0.369
-     - 0.480
-     - 0.337
+     - 0.341
+     - 0.469
+     - 0.290
    * - Flop, out side, second inverter
-     - 0.202
-     - 0.294
-     - 0.162
+     - 0.171
+     - 0.248
+     - 0.132
    * - Flop, outb side, first inverter
-     - 0.240
-     - 0.352
-     - 0.193
+     - 0.186
+     - 0.263
+     - 0.158
    * - Flop, outb side, second inverter
-     - 0.164
-     - 0.259
-     - 0.123
+     - 0.144
+     - 0.229
+     - 0.110
    * - Pair
-     - 0.021
-     - 0.044
      - 0.018
+     - 0.031
+     - 0.021
    * - Path (limit 1.5)
-     - 1.157
-     - 1.607
-     - 1.043
+     - 1.023
+     - 1.358
+     - 0.939
    * - CPU s
-     - 44.5
-     - 44.9
-     - 35.8
+     - 98.6
+     - 113.6
+     - 70.2
 
 Sense flip-flop
 ---------------
@@ -477,12 +572,12 @@ Open items
 Every row not met and every part not built is listed in ``signoff/pending``. The ones that
 bear on this datasheet:
 
-- Channel power is over the 2 mW limit at tt with the drawn slice.
-- The jitter estimate is over 1.5 ps at tt and slow_cold on the drawn slice.
+- Channel power is over the 2 mW limit at tt with the drawn slice, after three attempts.
 - The flip-flop's offset sigma and its clock to rail with the slice's edges are over budget.
-- The cell bench's delays have not been shown within 2 ps of the sweep's edges.
+- The hit tree's leaf edge is over its 30 ps budget at slow_cold with the drawn slice.
 - At the crossing of ss, 1.08 V and 100 C the DAC's compliance and the hit tree's leaf edge
   miss the plan's margins.
-- On the drawn slice the code-0 edge comes 862 ps after the phase pin at slow_cold, past
-  the phase's fall at 800 ps. Code 0 lies outside the calibrated window.
+- On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
+  the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
+  code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
 - The calibration logic and its model are not built.

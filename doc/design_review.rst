@@ -142,8 +142,11 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        area), starving-mirror gain from 1.5 to 3, ramp capacitor from 48 to 34 fF. Pin
        capacitance measured and given in the datasheet (hit pin 44 fF at tt, not under
        30 fF as a comment said). The schematic then draws 1.82 mW, but the drawn slice's
-       wiring raises it to 2.27 mW, so the row is still open.
-     - power row (pending with its figure); pins bench
+       wiring raises it to 2.27 mW. A sharper detector trip with a 24 fF ramp capacitor
+       gives 2.21 mW. The power bench splits it by block: the phase buffers and hit tree
+       take 0.66 mW at their edge budgets, and the slices' remaining power is held by the
+       jitter, code-0 and flip-flop margins, so the row stays open after three attempts.
+     - power row (pending with its figure); pins bench; power bench (``make power``)
    * - C2
      - The cell bench times one edge from the operating point, while in the channel the
        starving mirror's gate is kicked on every edge and low codes settle up to 16 ps
@@ -151,11 +154,12 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - serious
      - The mirror gate's capacitor was removed to let the kick die within a period, then
        put back because jitter rose to 1.64 ps. The cell bench times each code's first edge
-       and adds the periodic creep measured at anchor codes. Against the sweep's edges at
-       tt the cell bench's spacings sit 3.4, 7.4 and 13.0 ps short for cells 2 to 4,
-       because the flip-flop decides later on the slower out edge of a low code, so the
-       2 ps is not met.
-     - cell bench (periodic anchors); ``cell_bench_periodic`` in ``signoff/pending``
+       and adds the creep measured at anchor codes run into the periodic state. The anchors
+       are also timed where the flip-flop's pair gates cross, because its input inverters
+       take longer on the slower out edge of a low code, and that lag is added in the same
+       way. At tt the cell bench's delays at the channel's codes and the running channel's
+       edges (hits stepped 1 ps) then agree within 0.89 ps.
+     - cell bench; channel edge bench (``make edges``)
    * - C3
      - A hit a few ps before an edge leaves therm settling up to 1155 ps after the hit,
        decided by the precharge. The flop bench's sharp edges hide an offset near 2 ps that
@@ -172,8 +176,9 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - serious
      - Both input inverters on each side and the pair are counted. Cell 4 is searched to the
        top of its 260 ps window at each corner. The shared part is found with the mirror
-       gate shorted to AC ground and added linearly.
-     - jitter row (pending on the drawn slice with its figure)
+       gate shorted to AC ground and added linearly. On the drawn slice a sharper detector
+       trip and a shorter out wire then bring slow_cold from 1.61 to 1.36 ps.
+     - jitter row
    * - C5
      - The sweep's flip-flops take therm on the rising edge of hit_clk, the edge the sense
        flops decide on, while the logic registers it on the falling edge.

@@ -118,6 +118,31 @@ Detector noise on the drawn slice
    the trunks without moving the devices left 0.74 fF through neighbouring Metal2 tracks
    and 1.75 ps at slow_cold. The delay at code 255 rose by 6 to 8 ps with the longer out wire.
 
+Slow detector edge at slow_cold
+   After that repair the path still read 1.61 ps at slow_cold against 1.5 ps. Split by
+   device, about half of the detector's held-trip noise came from the load copy's bias
+   branch, which the 1:4 mirror multiplies into the load current, and most of the rest from
+   xdet_ramp, while out's slow edge (2.9 V/ns) also slowed the flip-flop's first inverter.
+   xdet_ramp went from 3 to 6 um for a sharper trip, and the ramp MIM from 34 to 24 fF to
+   keep the delays against its lower trip. The NMOS row from xdet_ramp on now sits under the
+   enable device, which cut out's wire from 8.7 to 5.5 fF and inn_b's from 11.2 to 7.2 fF,
+   and the trunks of out, outb, inp_b and inn_b keep a free slot from every other trunk. The
+   path then read 1.02, 1.36 and 0.94 ps at tt, slow_cold and fast_hot
+   (``signoff sim signoff/turnip.toml jitter`` on the tree committed as cd9482c). Tried and
+   dropped on the way:
+
+   - A complement of half the width read 1.72 ps at slow_cold. The held detector lost the
+     complement's Miller filtering while out's slew barely rose.
+   - A 0.3 or 1 pF capacitor on load_bias cut the detector to 1.14 or 1.05 ps but put code
+     55 at slow_cold 71 or 89 ps later, because the detector relies on load_bias being
+     kicked on each edge.
+   - The smaller MIM alone moved the window top to code 32 and read 1.64 ps, and the wider
+     xdet_ramp alone read 1.43 ps but put the code-0 first edge at slow_cold at 949 ps.
+   - xbias_n at 1 um length (2.5/1) read 1.29 ps but nearly doubled the load current, and
+     at 1.5/1 it gave 23 % less load current at fast_hot, which changes the corner balance.
+   - The first row shift left the ramp trunk midway, which raised the ramp wire from 6.9 to
+     12.8 fF and its coupling to load_bias tenfold. The trunk now sits by the switch.
+
 Hold resistance in the jitter bench
    With the new slice at slow_cold, the 1 mOhm holds left the first stage's operating point
    unsolvable (timestep too small on the early net). They are now 1 Ohm, which moves the
@@ -134,6 +159,35 @@ Cell bench cost in the periodic state
    bench cost 720 CPU s a corner on the schematic and 780 to 890 s on the extracted slice,
    over the 250 s that was aimed at. The operating point costs 0.58 s a code and the 1.1 ns
    transient 1.15 s.
+
+   The first-edge runs now stop just past each code's edge on out, the supply is stepped
+   only on the codes of the calibrated window, and five anchors run only until their last
+   two periods agree within 0.1 ps (6 to 21 periods). That took the bench to 544, 569 and
+   417 CPU s at tt, slow_cold and fast_hot. The 256 operating points still take about 200 s
+   a corner at tt. Nodesets cut an operating point to about 0.1 s at tt but failed at
+   code 37 and at every code at slow_cold, and KLU and a larger gminfactor gained nothing on
+   one slice. Four slices on the early net at four codes saved about 14 % and were not
+   built.
+
+Cell bench against the flip-flop's decision
+   With the cell bench in the running state its spacings at the channel's codes still sat
+   5.0, 9.2 and 11.8 ps short of the channel's edges for cells 2 to 4, because the
+   flip-flop's two input inverters take 194 to 240 ps after out crosses, longer on the slower
+   out edge of a low code. The anchors are now also timed where the pair's gates cross
+   (sense_p against sense_n), and that lag is interpolated over delay like the creep. The
+   channel edge bench (``make edges``) steps the hit 1 ps a period across each edge of the
+   running channel, and there the two agree within 0.89 ps at tt (``make edges`` at
+   commit cd9482c). An anchor first ran code
+   115 instead of 116, because a parameter passed through ``.csparam`` came back as
+   115.99999999999999 and was truncated. Anchor codes are now rounded.
+
+Edge bench on the extracted slice
+   The first channel edge bench probed the pair's gates by their schematic names inside the
+   channel, which signoff does not rename for the extracted slice there, and a 1144 CPU s run
+   gave nothing. The deck now uses the extracted names, so it runs on the extracted slice
+   only. The second run's windows of 5 ps around the old sweep's edges missed every edge,
+   because a new extraction had moved them 6 to 16 ps earlier. The expected places are now
+   set from the channel's own crossings, and the post names any edge its hits do not bracket.
 
 Bias mirror
 -----------
@@ -219,6 +273,17 @@ Slow leaf edges
    branches became a spine (saving about 20 fF, with 0.16 ps of RC skew between leaves) and
    the driver was resized. The edge is now 28.0 ps.
 
+Leaf edges with the drawn slice
+   The hit tree bench loads the leaves with schematic flip-flops. In the channel with the
+   extracted slice each leaf also carries the slice's own clock wire (about 9 fF), and the
+   slowest leaf edge is 34.6 ps (20 to 80 %) at slow_cold, against 30 ps, and 25.1 ps at tt
+   (``make power`` at commit cd9482c). The driver's own drains and gates are over half of
+   what it switches, so a larger driver gains little: both stages a quarter wider gave
+   32.1 ps for 0.04 mW more (the power bench on a copy of the tree, commit c3f2a71). The tree
+   is left as it is, because the power row is already over its limit, and the leaf edge is
+   listed in ``signoff/pending``. The phase nets' edges in the same run are 35.9 ps at
+   slow_cold, inside their 40 ps.
+
 Slice layout
 ------------
 
@@ -261,3 +326,20 @@ Power over the limit
    the ramp capacitor from 48 to 34 fF. The sweep then read 1.82 mW at tt (schematic, codes
    145, 103, 73, 52 and 145, run ``sweep_tt_final`` of the power work, uncommitted tree
    after commit b37d054), under the limit but above the 1.6 mW that was aimed at.
+
+   With the slice drawn and extracted the channel drew 2.27 mW at tt (``bash .ci/run`` at
+   commit 7845ace), the second attempt. The power bench (``make power``) splits it by block
+   on the channel's own supplies. At commit cd9482c, after the third attempt (the detector's
+   trip and out's wire for jitter, with the ramp capacitor from 34 to 24 fF), it reads
+   2.24 mW at tt with the hit at one place (the sweep reads 2.21 mW at commit 1cd9db8):
+   the two phase buffers 0.37 mW, the hit tree 0.29 mW, the late net's
+   dummies and the bias mirror 0.07 mW, and the five slices 0.29 to 0.33 mW each. The
+   buffers and the tree are sized for their edges (phase nets 35.9 ps at slow_cold against
+   40 ps, leaves 34.6 ps against 30 ps), and over half of what each switches is its own
+   drains and gates, so they cannot shrink. The plan's 0.12 mW for the buffers is below
+   what their load alone takes (about 76 fF a net, 0.07 mW at tt). The slices would have to
+   give up 0.25 mW, a sixth of their power, and what they spend it on is held by other
+   rows. The ramp charge and the detector's load current set the jitter, now 1.36 ps at
+   slow_cold against 1.5 ps, the DAC's base current already leaves the code-0 edge past the
+   phase's fall at slow_cold, and the flip-flop is over its offset and clock-to-rail
+   budgets. The row stays listed with its figure after three attempts.

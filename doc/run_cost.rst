@@ -59,6 +59,18 @@ not a run), inside CI's 120.
 
 The whole of ``bash .ci/run`` took 1265 s of wall time, the Python packages' install included.
 
+Where the channel's time goes
+-----------------------------
+
+The sweep's cost is in the transistor models. The power bench, shortened to ten periods and
+run with ``rusage everything`` at tt (commit 395377c), spent 157 of its 184 CPU s loading the
+matrix, that is, evaluating about 750 devices 14776 times, against 15 s to factor it. Its
+2747 equations are about three times its node count, because every MOS model carries
+internal nodes. It took 3160 accepted and 935 rejected time points, about one every 5 ps, so
+edges set the step more than the 10 ps maximum does. A sweep of 62 hits and four settling
+periods therefore costs about 900 CPU s a corner whatever the solver, and 500 s would need
+fewer devices or fewer periods, both fixed by what the sweep must show.
+
 Choices that bound it
 ---------------------
 
@@ -67,8 +79,10 @@ Choices that bound it
   it took 40.8 CPU s against 133.2 s for Magic's netlist, with delays 0.21 and 0.35 ps apart.
 - The sweep's window holds the five edges with 50 ps to spare at each corner (62 hits) and
   no more.
-- The cell bench times one edge from the operating point at every code and runs only nine
-  anchor codes into the periodic state.
+- The cell bench times one edge from the operating point at every code and stops just past
+  it, steps the supply only on the codes of the calibrated window, and runs five anchor codes
+  only until two periods agree within 0.1 ps. That took it from about 920 to 420 to 570 CPU
+  s a corner. The 256 operating points still take about 200 s of it at tt.
 - The planted DAC fault is caught by the slice bench's carry steps (about 80 CPU s a corner)
   rather than by the cell bench.
 - Simulator settings were measured on five hits of the channel (edges of every cell against

@@ -23,8 +23,9 @@ at every corner.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 7845ace, which runs `signoff run` on
-`signoff/slice.toml` and `signoff/turnip.toml`. The slice (delay cell, DAC and flip-flop) is
+Figures from `signoff run` on `signoff/slice.toml` and `signoff/turnip.toml` at commit
+cd9482c, with the sweep at tt and slow_cold run again at commit 1cd9db8 after its window moved
+(`signoff sim signoff/turnip.toml sweep`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
 why `signoff` labels the channel's rows "on the schematic". The worst corner is given where a
@@ -35,17 +36,17 @@ row holds at every corner. The drawn slice passes DRC, LVS and extraction, and
 |---|---|---|---|---|
 | Monotone thermometer codes, all levels seen, typical (function_typical) | 0 errors | 0 | tt | met |
 | The same at every corner (function) | 0 errors | 0 | all three | met |
-| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.28 mW | tt | missed (pending) |
-| Delay-cell span above its minimum (cell_span) | at least 160 ps | 511 ps | fast_hot | met |
-| Largest code step within that span (cell_step) | at most 6 ps | 2.39 ps | slow_cold | met |
-| Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.345 ps/mV | slow_cold | met |
-| Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.61 ps rms | slow_cold | missed (pending) |
-| Jitter stretch goal | at most 0.8 ps rms | 1.61 ps rms | slow_cold | missed, stretch |
-| Drawn slice alone, span (slice_span) | at least 160 ps | 510 ps | fast_hot | met |
-| Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.43 ps | slow_cold | met |
+| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.21 mW | tt | missed (pending, three attempts) |
+| Delay-cell span above its minimum (cell_span) | at least 160 ps | 512 ps | tt | met |
+| Largest code step within that span (cell_step) | at most 6 ps | 2.05 ps | slow_cold | met |
+| Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.282 ps/mV | fast_hot | met |
+| Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.36 ps rms | slow_cold | met |
+| Jitter stretch goal | at most 0.8 ps rms | 1.36 ps rms | slow_cold | missed, stretch |
+| Drawn slice alone, span (slice_span) | at least 160 ps | 511 ps | tt | met |
+| Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.18 ps | slow_cold | met |
 | Calibration rows (trim_*), logic rows (logic_*, flow_*) |  |  |  | not built yet (pending) |
 
-With the hand-set codes the sweep reads bins of 45, 45, 45, 65 ps at tt, in 5 ps steps; calibration,
+With the hand-set codes the sweep reads bins of 45, 40, 45, 70 ps at tt, in 5 ps steps; calibration,
 not built yet, is what brings them to 50 ps. `signoff/pending` lists every row not met and
 every part not built, with its reason.
 
@@ -68,8 +69,9 @@ could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 draws and extracts the slice (`make extract`, with Magic), then runs `signoff run` on each
 configuration in `signoff/` and prints `signoff/pending`. `make cell`, `make jitter`,
 `make blocks`, `make bias-settle`, `make crossings` and `make mismatch` run the other
-benches, and `make layout-png` draws the layout picture (with `PYTHON_EXE` set to a Python
-that has the klayout module).
+benches, `make edges` finds the running channel's edges to 1 ps and compares them with the
+cell bench, `make power` gives the channel's power block by block, and `make layout-png`
+draws the layout picture (with `PYTHON_EXE` set to a Python that has the klayout module).
 
 The project needs `signoff`, the sign-off tool installed on the project's machines, which
 runs the benches at the specification's corners and holds each figure to its limit. Its last
