@@ -244,6 +244,11 @@ Each edge is then known to about 0.55 ps. Figures from ``make edges`` at commit 
      - 602.1
      - 0.66
 
+In the same run the pair's gates of each flip-flop cross 55.7 to 59.5 ps after the hit
+that is at its edge (the aperture), 59.5 ps for cell 1 and 55.7 ps for cell 5 at the same
+code, a spread of 3.8 ps over the five flip-flops. The cell bench does not see it, and the
+model will take it as each flip-flop's own offset.
+
 
 Figures from ``signoff run signoff/turnip.toml`` at commit cd9482c (extracted slice), run on
 the 8-core development machine beside other runs, which inflates the CPU seconds.

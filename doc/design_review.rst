@@ -206,8 +206,10 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - The extracted slice's parallel fingers are folded into instances with m (3.3 times
        faster, delays within 0.35 ps). Sweep window per corner, five edges with 50 ps to
        spare. The DAC fault moved to a short slice bench. Looser tolerances were measured
-       and refused. Costs are in the run cost note.
-     - run cost note; the CI run
+       and refused, KLU taken in the transient benches. The cell bench stops each first
+       edge early, steps the supply only in the calibrated window and runs five anchors
+       until they settle. CI then costs about 78 CPU minutes (1199 s of wall time).
+     - run cost note; the CI run at commit 7253651
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

@@ -8,7 +8,7 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit 7845ace, on the 8-core development
+Figures from ``bash .ci/run`` on a clean clone at commit 7253651, on the 8-core development
 machine with an empty HOME. CPU seconds are ngspice's analysis time of each run.
 
 .. list-table::
@@ -22,42 +22,44 @@ machine with an empty HOME. CPU seconds are ngspice's analysis time of each run.
      - CPU s
    * - sweep (turnip.toml)
      - 753
-     - 1021
-     - 900
-     - 1032
-     - 2954
+     - 895
+     - 789
+     - 938
+     - 2622
    * - cell (turnip.toml)
      - 175
-     - 971
-     - 921
-     - 856
-     - 2748
+     - 497
+     - 483
+     - 432
+     - 1413
    * - jitter (turnip.toml)
      - 177
-     - 44
-     - 45
-     - 36
-     - 125
+     - 48
+     - 55
+     - 42
+     - 145
    * - slice (slice.toml)
      - 181
-     - 62
-     - 61
-     - 61
-     - 184
-   * - fault dac_bit2_on_bit3 (slice bench)
-     - 
-     - 72
-     - 65
+     - 76
+     - 73
      - 70
-     - 207
+     - 219
+   * - fault dac_bit2_on_bit3 (slice bench)
+     - 181
+     - 74
+     - 74
+     - 71
+     - 219
 
-The simulations add up to 6217 CPU s. DRC, LVS and extraction of the slice took 16 s and
-the tests 13 s, so the run costs about 104 CPU minutes. That is over the ceiling of 90 CPU
-minutes set for this stage, and is listed in ``signoff/pending``. The sweep and the cell
-bench take nine tenths of it. A two-core machine should need about 52 minutes (an estimate,
-not a run), inside CI's 120.
+The simulations add up to 4618 CPU s. DRC, LVS and extraction took 18 s in the sign-off
+run, the slice's drawing and extraction about 11 s each time (three times, the two fault
+builds included) and the tests 19 s, so the run costs about 78 CPU minutes, under the
+ceiling of 90 CPU minutes set once the slice is extracted. The sweep takes 57 % of it and
+the cell bench 31 %. A two-core machine should need about 40 minutes (an estimate, not a
+run), inside CI's 120.
 
-The whole of ``bash .ci/run`` took 1265 s of wall time, the Python packages' install included.
+The whole of ``bash .ci/run`` took 1199 s of wall time, the Python packages' install included.
+At commit 7845ace the same run cost about 104 CPU minutes (sweep 2954 s, cell bench 2748 s).
 
 Where the channel's time goes
 -----------------------------
@@ -81,7 +83,7 @@ Choices that bound it
   no more.
 - The cell bench times one edge from the operating point at every code and stops just past
   it, steps the supply only on the codes of the calibrated window, and runs five anchor codes
-  only until two periods agree within 0.1 ps. That took it from about 920 to 420 to 570 CPU
+  only until two periods agree within 0.1 ps. That took it from about 920 to 430 to 500 CPU
   s a corner. The 256 operating points still take about 200 s of it at tt.
 - The planted DAC fault is caught by the slice bench's carry steps (about 80 CPU s a corner)
   rather than by the cell bench.
