@@ -137,11 +137,15 @@ def test_agreement_needs_a_decision_at_every_code():
 
 # POST
 
-def test_edges_post(cases, tmp_path, channel):
+def run_folder(cases, tmp_path):
     folder = tmp_path / "edges"
     folder.mkdir()
     for name in ("run.log", "run.sp"):
         shutil.copy(cases / "cell" / name, folder / name)
+    return folder
+
+def test_edges_post(cases, tmp_path, channel):
+    folder = run_folder(cases, tmp_path)
     write_table(folder / "edges.txt", channel)
     result = run_post("edges", folder, "--settle", str(SETTLE))
     assert result.returncode == 0, result.stderr
@@ -154,10 +158,7 @@ def test_edges_post(cases, tmp_path, channel):
 
 def test_edges_post_reports_the_bracketed_edges(cases, tmp_path):
     columns = channel_columns()
-    folder = tmp_path / "edges"
-    folder.mkdir()
-    for name in ("run.log", "run.sp"):
-        shutil.copy(cases / "cell" / name, folder / name)
+    folder = run_folder(cases, tmp_path)
 
     # Edge 5 moves 3 ps past its last hit
     offsets = np.array(stepped_offsets()) * 1e-12
@@ -184,10 +185,7 @@ def test_edges_post_without_waveforms_fails(cases, tmp_path):
 
 
 def test_edges_post_against_the_cell_bench(cases, tmp_path, channel):
-    folder = tmp_path / "edges"
-    folder.mkdir()
-    for name in ("run.log", "run.sp"):
-        shutil.copy(cases / "cell" / name, folder / name)
+    folder = run_folder(cases, tmp_path)
     write_table(folder / "edges.txt", channel)
     codes = tmp_path / "codes.inc"
     codes.write_text(".param code1 = 200\n.param code2 = 150\n.param code3 = 100\n"
