@@ -29,7 +29,7 @@ xinv_p in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u ; only drives the enable and re
 xinv_n in_n in vss vss sg13_lv_nmos w=1u l=0.2u ; 0.2 um for its lower threshold at slow_cold
 xbias_n load_bias iin vss vss sg13_lv_nmos w=1.25u l=0.5u ; static, 7.7 uA at code 51 at slow_cold
 xbias_p load_bias load_bias vdd vdd sg13_lv_pmos w=4u l=0.5u ; diode for the load copy, long for low CLM
-xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; four times xbias_p, load current twice the DAC current
+xdet_load det_src load_bias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 ; four times xbias_p, so about the DAC current
 
 * The lift adds pull-up current once the ramp is below vdd - |Vtp|. At fast_hot that
 * is well above the NMOS trip, so the trip follows vdd in part and the worst supply

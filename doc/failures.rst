@@ -279,7 +279,7 @@ Leaf edges with the drawn slice
    slowest leaf edge is 34.6 ps (20 to 80 %) at slow_cold, against 30 ps, and 25.1 ps at tt
    (``make power`` at commit cd9482c). The driver's own drains and gates are over half of
    what it switches, so a larger driver gains little: both stages a quarter wider gave
-   32.1 ps for 0.04 mW more (the power bench on a copy of the tree, commit c3f2a71). The tree
+   32.1 ps for 0.04 mW more (the power bench on a copy of the tree, commit 395377c). The tree
    is left as it is, because the power row is already over its limit, and the leaf edge is
    listed in ``signoff/pending``. The phase nets' edges in the same run are 35.9 ps at
    slow_cold, inside their 40 ps.
