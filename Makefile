@@ -106,6 +106,9 @@ pending:
 
 check: test signoff pending
 
+# CALIBRATION LOGIC, MODEL, TRIM AND FLOW
+include $(wildcard mk/*.mk)
+
 clean:
 	rm -rf build
 
