@@ -94,7 +94,7 @@ crossings: venv extract
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv extract
+signoff: venv extract logic-build
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -1,0 +1,75 @@
+#!/usr/bin/env bash
+set -u
+
+binary=$1
+case_dir=$2
+log_dir=${SIGNOFF_DIR:-build/logic}/cases
+mkdir -p "$log_dir"
+
+cases=0
+failures=0
+broken=0
+
+for case_file in "$case_dir"/*.txt; do
+  name=$(basename "$case_file" .txt)
+  log=$log_dir/$name.log
+  cases=$((cases + 1))
+
+  # CASE TO PLUSARGS
+  arguments=()
+  bad_line=""
+  while read -r key value extra; do
+    [[ -z "$key" || "$key" == \#* ]] && continue
+    if [[ -n "$extra" && "$extra" != \#* ]]; then
+      bad_line="$key $value $extra"
+      break
+    fi
+    if [[ -z "$value" || "$value" == \#* ]]; then
+      arguments+=("+$key")
+    else
+      arguments+=("+$key=$value")
+    fi
+  done < "$case_file"
+  if [[ -n "$bad_line" ]]; then
+    echo "miss $name: case line '$bad_line' is not a key and a value"
+    failures=$((failures + 1))
+    broken=1
+    continue
+  fi
+
+  # RUN AND JUDGE
+  if ! "$binary" "${arguments[@]}" > "$log" 2>&1; then
+    echo "miss $name: the bench did not run ($(grep -m1 -i 'fatal\|error' "$log"))"
+    failures=$((failures + 1))
+    broken=1
+    continue
+  fi
+  if ! grep -q '^case_pass = 1$' "$log"; then
+    reason=$(grep -m1 '^miss:' "$log" | sed 's/^miss: //')
+    echo "miss $name: ${reason:-no verdict in the log}"
+    failures=$((failures + 1))
+  fi
+done
+
+if [[ $cases -eq 0 ]]; then
+  echo "error: no case files in $case_dir"
+  exit 1
+fi
+
+# CPU of the bench runs, from the shell's own child times (a pipe would run times in a
+# subshell, which has no children)
+times > "$log_dir/times.txt"
+cpu_s=$(awk 'NR == 2 {
+  total = 0
+  for (i = 1; i <= 2; i++) {
+    split($i, part, "m")
+    sub("s", "", part[2])
+    total += part[1] * 60 + part[2]
+  }
+  printf "%.1f", total
+}' "$log_dir/times.txt")
+
+echo "cases = $cases"
+echo "failures = $failures"
+echo "cpu_s = $cpu_s"
+exit $broken

@@ -1,0 +1,39 @@
+# CALIBRATION LOGIC
+# Verilator bench of turnip_cal around the channel model, and the Icarus reset test
+VERILATOR ?= verilator
+LOGIC_DIR := build/logic
+LOGIC_SOURCES := rtl/turnip_cal.sv model/turnip_model.sv benches/logic/turnip_bench.sv
+
+.PHONY: logic logic-build logic-run reset reset-run
+
+logic-build: $(LOGIC_DIR)/turnip_bench
+
+# -O3 without -march=native, so the binary runs on any machine that builds it
+$(LOGIC_DIR)/turnip_bench: $(LOGIC_SOURCES) mk/logic.mk
+	mkdir -p $(LOGIC_DIR)
+	$(VERILATOR) --binary --timing --timescale 1ps/1fs -O3 -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+	  --top-module turnip_bench --Mdir $(LOGIC_DIR)/obj -o $(CURDIR)/$@ \
+	  -CFLAGS -O2 $(LOGIC_SOURCES) > $(LOGIC_DIR)/build.log 2>&1 \
+	  || { tail -30 $(LOGIC_DIR)/build.log; exit 1; }
+
+logic: logic-run
+
+logic-run: logic-build
+	bash benches/logic/run_cases.sh $(LOGIC_DIR)/turnip_bench tests/cases/logic
+
+reset: reset-run
+
+reset-run:
+	bash benches/reset/run_reset.sh
+
+# MODEL SEEDS
+# 200 mismatch draws of each corner's parameter set calibrated in the trim mode; not part
+# of sign-off. Per-bin error quantiles go to build/model_seeds.
+SEED_SAMPLES ?= 200
+
+.PHONY: model-seeds
+model-seeds: logic-build venv
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) benches/logic/model_seeds.py --corner $$corner --samples $(SEED_SAMPLES) \
+	    --jobs 2 --out build/model_seeds || exit 1; \
+	done

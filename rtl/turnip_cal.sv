@@ -1,0 +1,548 @@
+// Code-density calibration of TURNIP delay cells 1 to 4 against the fixed fifth cell.
+module turnip_cal #(
+  parameter int         WAIT_LOG2   = 13,     // hits for the bias after a start request
+  parameter int         STEP_LOG2   = 15,     // hits counted in every search step
+  parameter int         SKIP_LAPS   = 4,      // laps of 16 hits dropped after a code change
+  parameter int         FINE_STEPS  = 2,
+  parameter int         HOLD_COUNTS = 32,     // fine step dead band, 1.6 ps at 2^15 hits
+  parameter int         CHECK_PS    = 12,     // final bin tolerance
+  parameter int         GAP_PS      = 12,     // final bin change between the half steps
+  parameter logic [7:0] START_CODE  = 8'd128
+) (
+  input  logic       hit_clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [4:0] therm,
+  output logic [7:0] code1,
+  output logic [7:0] code2,
+  output logic [7:0] code3,
+  output logic [7:0] code4,
+  output logic       done,
+  output logic       cal_error
+);
+
+  // SIZES AND TARGETS
+  // The slow corner leaves room for only a few gates between flip-flops at 1.6 ns, so
+  // counts are built from 4-bit segments joined by registered carries, comparisons take
+  // two registered stages, and a high-fanout clear is handed on from counter to counter.
+  localparam int SAR_STEPS     = 9;
+  localparam int LAST_STEP     = SAR_STEPS + FINE_STEPS - 1;
+  localparam int COUNT_BITS    = STEP_LOG2 + 1;
+  localparam int BIN_BITS      = STEP_LOG2 + 2;
+  localparam int STEP_HITS     = 1 << STEP_LOG2;
+  localparam int HALF_HITS     = STEP_HITS / 2;
+  localparam int WAIT_LAPS     = (1 << WAIT_LOG2) / 16;
+  localparam int HALF_LAPS     = HALF_HITS / 16;
+  localparam int LAP_BITS      = (WAIT_LOG2 > STEP_LOG2 - 1) ? WAIT_LOG2 - 3 : STEP_LOG2 - 4;
+  localparam int BIN_TARGET    = STEP_HITS / 32;    // a 50 ps bin is 1/32 of the period
+  localparam int BIN_OFFSET    = STEP_HITS;         // keeps signed bins and gaps positive
+  localparam int BIN_TOLERANCE = (STEP_HITS * CHECK_PS) / 1600;
+  localparam int GAP_TOLERANCE = (HALF_HITS * GAP_PS) / 1600;
+  localparam int FLUSH_LAST    = 11;
+  localparam int CHECK_LAST    = 4;
+
+  // One-hot sequence states
+  localparam int IDLE   = 0;
+  localparam int SETTLE = 1;
+  localparam int COUNT  = 2;
+  localparam int FLUSH  = 3;
+  localparam int CHECK  = 4;
+
+  // RESET AND START
+  logic [1:0] reset_pipe;
+  logic       reset_n;
+  logic [2:0] start_pipe;
+  logic       request;
+
+  always_ff @(posedge hit_clk or negedge rst_n) begin
+    if (!rst_n) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+  end
+
+  assign reset_n = reset_pipe[1];
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      start_pipe <= 3'b000;
+      request    <= 1'b0;
+    end else begin
+      start_pipe <= {start_pipe[1:0], start};
+      request    <= start_pipe[1] & ~start_pipe[2];
+    end
+  end
+
+  // THERM CAPTURE
+  // The sense flops hold their decision while the hit is low, so therm is taken on the
+  // falling edge and registered again on the rising edge against metastability. Neither
+  // register is reset, which keeps the reset off the half-cycle path to the falling edge.
+  logic [4:0] therm_fall;
+  logic [4:0] therm_sync;
+  logic [3:0] cell_hit;
+
+  always_ff @(negedge hit_clk) therm_fall <= therm;
+  always_ff @(posedge hit_clk) therm_sync <= therm_fall;
+
+  // A cell counts hits with its own bit set and therm[4] clear, so a bin is a difference
+  // of counts and an out-of-order word such as 11101 falls into no wrong bin
+  assign cell_hit = therm_sync[3:0] & {4{~therm_sync[4]}};
+
+  // SEQUENCE STATE
+  logic [4:0] state;
+  logic [3:0] step;
+  logic [3:0] flush_count;
+  logic       flush_end;
+  logic [3:0] check_index;
+  logic       counting;
+  logic       timing;
+  logic       second_half;
+  logic       clear_counts;
+  logic       update;
+  logic       fine;
+  logic       last_step;
+  logic [7:0] move;
+  logic       bin_bad;
+  logic       code_at_rail;
+  logic       timer_restart;
+
+  // HIT TIMER
+  // Laps of 16 hits, counted in segments. The last lap of a window is known several
+  // hits before its end, and only once the lap count has been cleared and compared.
+  logic [3:0]          lap_hits;
+  logic                lap_end;
+  logic                lap_armed;
+  logic                last_lap;
+  logic                window_end;
+  logic                mode_wait, mode_half, mode_skip;
+  logic [LAP_BITS-1:0] laps;
+  logic                laps_clear;
+  logic                wait_equal, half_equal, skip_equal;
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      lap_hits   <= 4'd0;
+      lap_end    <= 1'b0;
+      window_end <= 1'b0;
+      lap_armed  <= 1'b0;
+      last_lap   <= 1'b0;
+    end else if (timer_restart) begin
+      lap_hits   <= 4'd0;
+      lap_end    <= 1'b0;
+      window_end <= 1'b0;
+      lap_armed  <= 1'b0;
+      last_lap   <= 1'b0;
+    end else begin
+      if (timing) begin
+        lap_hits   <= lap_hits + 4'd1;
+        lap_end    <= (lap_hits == 4'd14);
+        window_end <= (lap_hits == 4'd14) & last_lap;
+      end else begin
+        window_end <= 1'b0;
+      end
+      if (lap_hits == 4'd8) lap_armed <= 1'b1;
+      last_lap <= lap_armed & ((mode_wait & wait_equal) | (mode_half & half_equal) |
+                               (mode_skip & skip_equal));
+    end
+  end
+
+  always_ff @(posedge hit_clk) laps_clear <= timer_restart;
+
+  turnip_cal_counter #(.WIDTH(LAP_BITS)) lap_counter (
+    .clk(hit_clk), .clear(laps_clear), .up(lap_end & timing), .down(1'b0), .value(laps));
+
+  turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(WAIT_LAPS - 1))) wait_compare (
+    .clk(hit_clk), .value(laps), .equal(wait_equal));
+  turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(HALF_LAPS - 1))) half_compare (
+    .clk(hit_clk), .value(laps), .equal(half_equal));
+  turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(SKIP_LAPS - 1))) skip_compare (
+    .clk(hit_clk), .value(laps), .equal(skip_equal));
+
+  // COUNTS
+  // Per cell the hits between its edge and the late edge; per bin the difference of two
+  // such counts, and the same difference up in the first half step and down in the second
+  logic [4*COUNT_BITS-1:0] cell_count;
+  logic [4*BIN_BITS-1:0]   bin_count;
+  logic [4*BIN_BITS-1:0]   gap_count;
+  logic [11:0]             clear_chain;    // one clear a counter, handed on a cycle apart
+
+  always_ff @(posedge hit_clk) clear_chain <= {clear_chain[10:0], clear_counts};
+
+  for (genvar k = 0; k < 4; k++) begin : counts
+    logic cell_up, bin_up, bin_down, gap_up, gap_down;
+    logic next_hit;
+
+    assign next_hit = (k == 3) ? 1'b0 : cell_hit[(k + 1) % 4];
+
+    always_ff @(posedge hit_clk) begin
+      cell_up  <= counting & cell_hit[k];
+      bin_up   <= counting & cell_hit[k] & ~next_hit;
+      bin_down <= counting & ~cell_hit[k] & next_hit;
+      gap_up   <= counting & (second_half ? ~cell_hit[k] & next_hit : cell_hit[k] & ~next_hit);
+      gap_down <= counting & (second_half ? cell_hit[k] & ~next_hit : ~cell_hit[k] & next_hit);
+    end
+
+    turnip_cal_counter #(.WIDTH(COUNT_BITS)) cell_counter (
+      .clk(hit_clk), .clear(clear_chain[3*k]),
+      .up(cell_up), .down(1'b0), .value(cell_count[COUNT_BITS*k +: COUNT_BITS]));
+
+    turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) bin_counter (
+      .clk(hit_clk), .clear(clear_chain[3*k+1]),
+      .up(bin_up), .down(bin_down), .value(bin_count[BIN_BITS*k +: BIN_BITS]));
+
+    turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) gap_counter (
+      .clk(hit_clk), .clear(clear_chain[3*k+2]),
+      .up(gap_up), .down(gap_down), .value(gap_count[BIN_BITS*k +: BIN_BITS]));
+  end
+
+  // DECISIONS AND CODES
+  // Cell k's count is the sum of bins k to 4, so its target is N (5 - k) / 32. Fewer
+  // hits than the target means a late edge, which needs more current and a higher code.
+  // Decisions and both candidate codes are worked out on every cycle and taken at update.
+  logic [31:0] codes;
+  logic [3:0]  rail;
+
+  for (genvar k = 0; k < 4; k++) begin : decision
+    localparam int TARGET = BIN_TARGET * (4 - k);
+
+    logic [COUNT_BITS-1:0] value;
+    logic       search_below, fine_below, fine_not_above;
+    logic       below, above;
+    logic [23:0] code_stage, move_stage;
+    logic [31:0] sum_stage, difference_stage;
+    logic [3:0]  carry_stage, borrow_stage;
+    logic [7:0]  raised, lowered;
+    logic [7:0]  code;
+
+    assign value = cell_count[COUNT_BITS*k +: COUNT_BITS];
+    assign code  = codes[8*k +: 8];
+
+    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET))) search_compare (
+      .clk(hit_clk), .value(value), .less(search_below));
+    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET - HOLD_COUNTS))) low_compare (
+      .clk(hit_clk), .value(value), .less(fine_below));
+    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET + HOLD_COUNTS + 1))) high_compare (
+      .clk(hit_clk), .value(value), .less(fine_not_above));
+
+    // Candidate codes, two bits a stage, then held at the rails
+    for (genvar j = 0; j < 4; j++) begin : stage
+      /* verilator lint_off UNUSEDSIGNAL */
+      logic [7:0] code_in, move_in;       // each stage takes two bits of the forwarded code
+      /* verilator lint_on UNUSEDSIGNAL */
+      logic [7:0] sum_in, difference_in;
+      logic       carry_in, borrow_in;
+      logic [2:0] pair_sum, pair_difference;
+
+      if (j == 0) begin : first
+        assign code_in       = code;
+        assign move_in       = move;
+        assign sum_in        = 8'd0;
+        assign difference_in = 8'd0;
+        assign carry_in      = 1'b0;
+        assign borrow_in     = 1'b0;
+      end else begin : next
+        assign code_in       = code_stage[8*(j-1) +: 8];
+        assign move_in       = move_stage[8*(j-1) +: 8];
+        assign sum_in        = sum_stage[8*(j-1) +: 8];
+        assign difference_in = difference_stage[8*(j-1) +: 8];
+        assign carry_in      = carry_stage[j-1];
+        assign borrow_in     = borrow_stage[j-1];
+      end
+
+      assign pair_sum        = {1'b0, code_in[2*j +: 2]} + {1'b0, move_in[2*j +: 2]} + {2'b00, carry_in};
+      assign pair_difference = {1'b0, code_in[2*j +: 2]} - {1'b0, move_in[2*j +: 2]} - {2'b00, borrow_in};
+
+      if (j < 3) begin : forward
+        always_ff @(posedge hit_clk) begin
+          code_stage[8*j +: 8] <= code_in;
+          move_stage[8*j +: 8] <= move_in;
+        end
+      end
+
+      always_ff @(posedge hit_clk) begin
+        sum_stage[8*j +: 8]  <= sum_in;
+        difference_stage[8*j +: 8] <= difference_in;
+        sum_stage[8*j + 2*j +: 2]        <= pair_sum[1:0];
+        difference_stage[8*j + 2*j +: 2] <= pair_difference[1:0];
+        carry_stage[j]  <= pair_sum[2];
+        borrow_stage[j] <= pair_difference[2];
+      end
+    end
+
+    always_ff @(posedge hit_clk) begin
+      below   <= fine ? fine_below : search_below;
+      above   <= fine ? ~fine_not_above : ~search_below;
+      raised  <= carry_stage[3] ? 8'd255 : sum_stage[31:24];
+      lowered <= borrow_stage[3] ? 8'd0 : difference_stage[31:24];
+    end
+
+    always_ff @(posedge hit_clk or negedge reset_n) begin
+      if (!reset_n) begin
+        codes[8*k +: 8] <= START_CODE;
+        rail[k]         <= 1'b0;
+      end else begin
+        if (request)                codes[8*k +: 8] <= START_CODE;
+        else if (update && below)   codes[8*k +: 8] <= raised;
+        else if (update && above)   codes[8*k +: 8] <= lowered;
+        rail[k] <= (code == 8'd0) || (code == 8'd255);
+      end
+    end
+  end
+
+  // One redundant move of 4 lets the search recover from a wrong early decision
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      move         <= 8'd64;
+      fine         <= 1'b0;
+      last_step    <= 1'b0;
+      code_at_rail <= 1'b0;
+    end else begin
+      code_at_rail <= |rail;
+      if (state[SETTLE]) begin
+        fine      <= (step >= 4'(SAR_STEPS));
+        last_step <= (step == 4'(LAST_STEP));
+        case (step)
+          4'd0:    move <= 8'd64;
+          4'd1:    move <= 8'd32;
+          4'd2:    move <= 8'd16;
+          4'd3:    move <= 8'd8;
+          4'd4:    move <= 8'd4;
+          4'd5:    move <= 8'd4;
+          4'd6:    move <= 8'd2;
+          default: move <= 8'd1;
+        endcase
+      end
+    end
+  end
+
+  // FINAL BIN CHECK
+  // Random hits fill both halves of a step alike, while a hit that drifts slowly against
+  // the phases fills them unevenly, so each bin is also compared between the halves
+  logic [3:0] bin_low, bin_not_high, gap_low, gap_not_high;
+  logic [3:0] bin_out;
+
+  for (genvar b = 0; b < 4; b++) begin : check
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + BIN_TARGET - BIN_TOLERANCE)))
+      bin_low_compare (.clk(hit_clk), .value(bin_count[BIN_BITS*b +: BIN_BITS]), .less(bin_low[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + BIN_TARGET + BIN_TOLERANCE + 1)))
+      bin_high_compare (.clk(hit_clk), .value(bin_count[BIN_BITS*b +: BIN_BITS]), .less(bin_not_high[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET - GAP_TOLERANCE)))
+      gap_low_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_low[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + GAP_TOLERANCE + 1)))
+      gap_high_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_not_high[b]));
+
+    always_ff @(posedge hit_clk) bin_out[b] <= bin_low[b] | ~bin_not_high[b] | gap_low[b] | ~gap_not_high[b];
+  end
+
+  // SEQUENCE
+  assign timer_restart = request ||
+                         (state[SETTLE] && window_end) ||
+                         (state[COUNT] && window_end && !second_half) ||
+                         (state[FLUSH] && flush_end && !last_step);
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state        <= 5'(1) << IDLE;
+      step         <= 4'd0;
+      flush_count  <= 4'd0;
+      flush_end    <= 1'b0;
+      check_index  <= 4'd0;
+      counting     <= 1'b0;
+      timing       <= 1'b0;
+      second_half  <= 1'b0;
+      clear_counts <= 1'b0;
+      update       <= 1'b0;
+      mode_wait    <= 1'b0;
+      mode_half    <= 1'b0;
+      mode_skip    <= 1'b0;
+      bin_bad      <= 1'b0;
+      done         <= 1'b0;
+      cal_error    <= 1'b0;
+    end else begin
+      clear_counts <= 1'b0;
+      update       <= 1'b0;
+
+      if (request) begin
+        state        <= 5'(1) << SETTLE;
+        step         <= 4'd0;
+        counting     <= 1'b0;
+        timing       <= 1'b1;
+        clear_counts <= 1'b1;
+        {mode_wait, mode_half, mode_skip} <= 3'b100;
+        done         <= 1'b0;
+        cal_error    <= 1'b0;
+      end else begin
+
+        // Bias wait after start, then a short wait after every code change, because
+        // the starving mirror's gate takes some periods to follow a new code
+        if (state[SETTLE] && window_end) begin
+          state       <= 5'(1) << COUNT;
+          counting    <= 1'b1;
+          second_half <= 1'b0;
+          {mode_wait, mode_half, mode_skip} <= 3'b010;
+        end
+
+        if (state[COUNT] && window_end) begin
+          if (!second_half) begin
+            second_half <= 1'b1;
+          end else begin
+            state       <= 5'(1) << FLUSH;
+            counting    <= 1'b0;
+            timing      <= 1'b0;
+            flush_count <= 4'd0;
+          end
+        end
+
+        // Carries still on their way through the count segments and comparisons
+        if (state[FLUSH]) begin
+          flush_count <= flush_count + 4'd1;
+          flush_end   <= (flush_count == 4'(FLUSH_LAST - 1));
+          if (flush_end) begin
+            update <= 1'b1;
+            if (last_step) begin
+              state       <= 5'(1) << CHECK;
+              flush_end   <= 1'b0;
+              check_index <= 4'd0;
+              bin_bad     <= 1'b0;
+            end else begin
+              state        <= 5'(1) << SETTLE;
+              flush_end    <= 1'b0;
+              step         <= step + 4'd1;
+              timing       <= 1'b1;
+              clear_counts <= 1'b1;
+              {mode_wait, mode_half, mode_skip} <= 3'b001;
+            end
+          end
+        end
+
+        // Comparisons settled in the flush; the rail flag follows the last update
+        if (state[CHECK]) begin
+          check_index <= check_index + 4'd1;
+          if (check_index == 4'd0) bin_bad <= |bin_out;
+          if (check_index == 4'(CHECK_LAST)) begin
+            state <= 5'(1) << IDLE;
+            if (bin_bad || code_at_rail) cal_error <= 1'b1;
+            else                         done      <= 1'b1;
+          end
+        end
+      end
+    end
+  end
+
+  // OUTPUTS
+  assign code1 = codes[7:0];
+  assign code2 = codes[15:8];
+  assign code3 = codes[23:16];
+  assign code4 = codes[31:24];
+
+endmodule
+
+// The helper modules stay in this file, which the flow reads alone
+/* verilator lint_off DECLFILENAME */
+
+// Counter of 4-bit segments joined by registered carries and borrows.
+module turnip_cal_counter #(
+  parameter int               WIDTH  = 16,
+  parameter logic [WIDTH-1:0] PRESET = '0
+) (
+  input  logic             clk,
+  input  logic             clear,
+  input  logic             up,
+  input  logic             down,
+  output logic [WIDTH-1:0] value
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS-1:0] carry;     // out of each segment, into the next
+  logic [SEGMENTS-1:0] borrow;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+
+    logic [BITS-1:0] bits;
+    logic            increment;
+    logic            decrement;
+
+    assign increment = (s == 0) ? up : carry[(s + SEGMENTS - 1) % SEGMENTS];
+    assign decrement = (s == 0) ? down : borrow[(s + SEGMENTS - 1) % SEGMENTS];
+
+    always_ff @(posedge clk) begin
+      if (clear) begin
+        bits      <= PRESET[4*s +: BITS];
+        carry[s]  <= 1'b0;
+        borrow[s] <= 1'b0;
+      end else begin
+        if (increment)      bits <= bits + 1'b1;
+        else if (decrement) bits <= bits - 1'b1;
+        carry[s]  <= increment & (&bits);
+        borrow[s] <= decrement & ~(|bits);
+      end
+    end
+
+    assign value[4*s +: BITS] = bits;
+  end
+
+endmodule
+
+// Comparison with a constant in two registered stages, 4-bit segments first.
+module turnip_cal_less #(
+  parameter int               WIDTH = 16,
+  parameter logic [WIDTH-1:0] LIMIT = '0
+) (
+  input  logic             clk,
+  input  logic [WIDTH-1:0] value,
+  output logic             less
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS:0] less_below;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int              BITS  = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+    localparam logic [BITS-1:0] LOCAL = LIMIT[4*s +: BITS];
+
+    logic segment_less;
+    logic segment_equal;
+
+    always_ff @(posedge clk) segment_equal <= value[4*s +: BITS] == LOCAL;
+
+    if (LOCAL == 0) begin : floor
+      assign segment_less = 1'b0;
+    end else begin : above_floor
+      always_ff @(posedge clk) segment_less <= value[4*s +: BITS] < LOCAL;
+    end
+
+    assign less_below[s + 1] = segment_less | (segment_equal & less_below[s]);
+  end
+
+  assign less_below[0] = 1'b0;
+
+  always_ff @(posedge clk) less <= less_below[SEGMENTS];
+
+endmodule
+
+// Equality with a constant in two registered stages.
+module turnip_cal_equal #(
+  parameter int               WIDTH = 16,
+  parameter logic [WIDTH-1:0] LIMIT = '0
+) (
+  input  logic             clk,
+  input  logic [WIDTH-1:0] value,
+  output logic             equal
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS-1:0] segment_equal;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+
+    always_ff @(posedge clk) segment_equal[s] <= value[4*s +: BITS] == LIMIT[4*s +: BITS];
+  end
+
+  always_ff @(posedge clk) equal <= &segment_equal;
+
+endmodule
+
+/* verilator lint_on DECLFILENAME */
