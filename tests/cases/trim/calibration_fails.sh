@@ -1,0 +1,3 @@
+#!/bin/sh
+echo "bad parameter file" >&2
+exit 2
