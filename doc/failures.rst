@@ -343,3 +343,76 @@ Power over the limit
    slow_cold against 1.5 ps, the DAC's base current already leaves the code-0 edge past the
    phase's fall at slow_cold, and the flip-flop is over its offset and clock-to-rail
    budgets. The row stays listed with its figure after three attempts.
+
+Calibration logic
+-----------------
+
+Functions the flow could not read
+   The first ``turnip_cal`` used integer arguments and functions with return statements,
+   which Yosys reads through slang but the stock flow's ``read_verilog -sv`` rejects. The
+   logic is now written in the subset that Yosys' own parser, slang, Verilator and Icarus
+   all accept.
+
+Setup at the slow corner
+   A flip-flop's clock to output and setup take about 0.5 ns at the flow's slow corner, and
+   a gate with its load about 0.25 ns. The first logic missed setup by 0.99 ns through 8-bit
+   code adders, 17-bit subtractions in the final check and a combinational rail check, and
+   its reset tree missed recovery by 0.26 ns. Counters of 4-bit segments joined by
+   registered carries, two-stage comparisons with constants, separate up and down counters
+   for each bin and for its change between half steps, candidate codes summed two bits a
+   stage, a reset on the control flip-flops only and registered bin verdicts close it with
+   42 ps to spare (``make flow`` runs of intermediate versions: -0.989, -0.149, -0.0013 and
+   +0.039 ns).
+
+False cal_error
+   A check of each half step's bins against 10 ps set cal_error on 1 of 200 model seeds at
+   tt and at slow_cold. The final check now takes the whole last step's bins against 12 ps,
+   and each bin's change between the halves against 12 ps, which still catches a hit 100
+   ppm off 625 MHz. No false cal_error was seen in 600 seeds.
+
+Therm hold at 60 % high time
+   The falling-edge capture of therm sits behind the logic's own clock tree, 0.85 to 0.89 ns
+   at the slow corner, so at 60 % high time it samples after the next hit. With a minimum
+   therm delay of zero the flow reported -0.068 ns of hold slack. The minimum is now 75 ps
+   (the earliest therm change at ff, 1.32 V and 100 C, 85 ps after the leaf clock, less
+   10 ps of leaf skew), hold is repaired in its own call after the tree, and delay cells are
+   kept out of that repair, because one of 0.63 ns broke setup at 40 % high time.
+
+Detailed routing cost
+   With eight threads detailed routing took 778 CPU s and left 179 Metal2 violations after
+   its first pass. One thread, two sites of padding in global and one in detailed
+   placement, and a Metal2 adjustment of 0.8 bring the whole flow to 390 to 490 CPU s. That
+   is over the 300 s aimed at, and more padding, a larger core and more threads did not help.
+
+Trim bench
+----------
+
+Flip-flop offset away from the calibrated codes
+   The first flip-flop run put every cell at code 70 (D = 480 ps), so that one hit scan
+   served all five flip-flops. Flip-flop 1's threshold then came out 2.5 ps off at code
+   143, and the model and channel disagreed by 2.69 ps at tt. The flip-flops are now
+   measured at the codes that a first model would choose, and the agreement is 0.3 to
+   0.8 ps at tt.
+
+Hit moves the pair-gate crossing
+   The flip-flop's own clock moves the crossing of its pair's gates by up to 6 ps, while out
+   moves by at most 0.3 ps. Thresholds are therefore taken against out. The first period
+   after the operating point shifts the threshold by about 0.8 ps, so reads start at the
+   second period.
+
+Metastable hits in the search
+   A hit within a fraction of a picosecond of an edge leaves the latch balanced through the
+   whole high time, and q settles only during precharge. therm is now read at the end of
+   the period, and an undecided hit is taken as lying within 0.25 ps of the edge.
+
+First period at slow_cold
+   At slow_cold cell 1's delay fell from 376.8 to 367.4 ps between the first and second
+   periods, where tt rises. Hits placed from tt's creep landed 9 to 13 ps off, and a search
+   that trusted its target rather than each hit's measured time did not bracket the edge.
+   Each search now records the measured time of every hit, the first period carries a fixed
+   early hit, and the flip-flop search takes four turns of 2.5 ps. Three turns of 1.5 or
+   3 ps left a 5.9 ps bracket at slow_cold and 6.1 ps on mismatch seed 1.
+
+Comparisons in ngspice control blocks
+   ``>`` and ``<`` inside a control block's ``let`` or ``if`` act as file redirection, so the
+   searches use ``gt`` and ``lt``.
