@@ -30,6 +30,15 @@ def test_bit_weights_read_back():
     assert np.allclose(found, np.tile(WEIGHTS, (5, 1)))
 
 
+def test_bit_weights_dead_bit_read_as_zero():
+    # A bit whose switch follows another bit's line draws nothing when toggled alone
+    dead = WEIGHTS.copy()
+    dead[5] = 0.0
+    reference = [96, 0, 255, 85, 170]
+    found = fit.bit_weights(sweep(dead, reference), reference)
+    assert np.allclose(found, np.tile(dead, (5, 1)))
+
+
 def test_bit_weights_short_sweep_fails():
     with pytest.raises(MeasureError, match="points"):
         fit.bit_weights(sweep(WEIGHTS, [96] * 5)[:-1], [96] * 5)

@@ -20,14 +20,20 @@ def bit_weights(supply, reference):
     sign = np.array([[-1.0 if (int(code) >> bit) & 1 else 1.0 for bit in range(BITS)]
                      for code in reference])
     weights = change * sign
-    if np.any(weights <= 0):
-        cell, bit = np.argwhere(weights <= 0)[0]
+
+    # A bit may draw less or more than its binary weight, down to nothing: that is the
+    # DAC as drawn, and the model takes it. A current well below zero means the sweep was
+    # read against the wrong reference codes.
+    binary = 2.0 ** np.arange(BITS)
+    unit = np.median(weights / binary, axis=1, keepdims=True)
+    if np.any(unit <= 0):
+        raise MeasureError("a cell's DAC draws no current in the DC sweep")
+    misread = weights < -0.5 * unit * binary
+    if np.any(misread):
+        cell, bit = np.argwhere(misread)[0]
         raise MeasureError(f"cell {cell + 1} bit {bit} draws no current ({weights[cell, bit]:.4g} uA)")
-    ratio = weights / (weights[:, :1] * 2.0 ** np.arange(BITS))
-    if np.any(ratio < 0.25) or np.any(ratio > 4):
-        cell, bit = np.argwhere((ratio < 0.25) | (ratio > 4))[0]
-        raise MeasureError(f"cell {cell + 1} bit {bit} is {ratio[cell, bit]:.2f} times its binary "
-                           f"weight against bit 0, so the sweep is not read as planned")
+    if np.any(weights[:, 0] <= 0):
+        raise MeasureError("a cell's bit 0 draws no current, and the delay fit scales by it")
     return weights
 
 
