@@ -53,7 +53,8 @@ def test_garbled_params_fail(tmp_path, change, message):
 
 
 def test_delay_at_known_codes(typical):
-    current = 19.2 + 0.2 * 145
+    current = typical["cell1_i0_ua"] + sum(typical[f"cell1_w{bit}_ua"] for bit in range(8)
+                                           if (145 >> bit) & 1)
     expected = typical["cell1_t0_ps"] + typical["cell1_q_ps_ua"] / current
     assert seeds.delay_ps(typical, 1, 145) == pytest.approx(expected)
     assert seeds.delay_ps(typical, 1, 0) > seeds.delay_ps(typical, 1, 255) + 400
