@@ -12,7 +12,9 @@ One slice (a delay cell, its DAC and its flip-flop) is drawn, DRC and LVS clean,
 extracted netlist stands in all five slice positions of the channel benches. The phase
 buffers, bias mirror and hit tree are schematics with estimated wire loads, sized from the
 drawn slice's 28 um pitch. Each table says whether its figures are extracted or schematic.
-The calibration logic and its model are not built yet, so the codes are set by hand.
+The calibration logic (``turnip_cal``) is synthesisable SystemVerilog, closed through the
+kit's stock OpenROAD flow, and runs in Verilator around a real-number model of the channel
+whose parameters the trim bench fits to block simulations at each corner and mismatch draw.
 
 Ports
 -----
@@ -74,7 +76,118 @@ capture of therm has 640 ps at 625 MHz, and at the high end the StrongARM latche
 For calibration the hit phases must cover the 1.6 ns period evenly. Within each search step
 of 2^15 hits, no gap between adjacent hit phases (folded into one period) may exceed 1 ps.
 Random hits meet this. A clock related to 625 MHz by a small ratio does not: a 320 MHz hit
-from the same reference lands on only 64 phases, 25 ps apart.
+from the same reference lands on only 64 phases, 25 ps apart. The logic cannot see phase,
+so it would set done there. The logic bench checks the phases of each step and flags such a
+source. A hit locked to 625 MHz, an exact third of it, 500 MHz and 625 MHz plus 100 ppm end in
+cal_error through the final check.
+
+Calibration must start at least 3 us after ibias is applied (see Bias start-up). The logic
+then waits 2^13 hits more.
+
+Calibration logic
+-----------------
+
+``turnip_cal`` runs on ``hit_clk``, the hit tree's sixth leaf, and sets the codes of cells 1
+to 4 from the thermometer words. A word is taken on the falling edge of ``hit_clk``, when the
+flip-flops' SR latches hold their decision, and again on the rising edge against
+metastability. Cell k's count is the number of hits with its own bit set and the late cell's
+bit clear, so it holds the hits between edge k and edge 5, and bins are differences of these
+counts. Words with a bit out of order (11101, when falling edges cross) then add to no wrong
+bin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - hit_clk
+     - input
+     - buffered hit from the channel, clocks every register
+   * - rst_n
+     - input
+     - asynchronous reset, released synchronously inside
+   * - start
+     - input
+     - level request, synchronised inside; a new rising edge restarts calibration and
+       clears done and cal_error. It must be seen high on at least two hits.
+   * - therm[4:0]
+     - input
+     - from the sense flip-flops
+   * - code1 to code4
+     - output
+     - DAC codes, 128 after reset, held after calibration
+   * - done
+     - output
+     - calibration finished and passed its final check
+   * - cal_error
+     - output
+     - calibration finished, but a code sits at 0 or 255, a final bin is more than 12 ps
+       from 50 ps, or a bin moved by more than 12 ps between the halves of the last step
+
+A calibration runs through these phases:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Hits
+     - Action
+   * - Bias wait
+     - 2^13
+     - codes at 128 while vbp and vbc settle
+   * - Search
+     - 9 steps of 2^15
+     - successive approximation on the four cells at once, moves of 64, 32, 16, 8, 4, 4,
+       2, 1 and 1 codes, the second move of 4 being redundant
+   * - Fine
+     - 2 steps of 2^15
+     - one code towards the target where a count is more than 32 hits (1.6 ps) off it
+   * - Check
+     - 5 cycles
+     - every bin of the last step, and its change between the step's two halves
+
+The count target of cell k is N (5 - k) / 32 with N hits a step, since a 50 ps bin is 1/32 of
+the period. A count below the target means a late edge, which takes more current and so a
+higher code. After every code change the first 64 hits are dropped, because the starving
+mirror's gate follows a new code over several periods. A calibration takes about 369,400 hits,
+which is about 924,000 cycles of 625 MHz at the slowest calibration hit rate of 250 MHz, against
+the specification's 1,048,576. The clock is never gated and the counters hold while idle.
+
+Counters are built from 4-bit segments joined by registered carries, and comparisons take two
+registered stages, so that the logic closes at 1.6 ns at the slow corner. The stock flow
+(``make flow``) places and routes 4,080 cells, 897 of them flip-flops, with the hit clock at
+1.6 ns, a 5 % derate early and late, and every half-cycle path timed at 40 and 60 % high time.
+therm is constrained against the falling edge with an input delay of 0.61 ns at most (the
+flip-flop's settling within 10 % of a rail, 600 ps after the hit at slow_cold, plus 10 ps of
+leaf skew) and 0.075 ns at least (the earliest change at fast and hot, less the skew).
+Slack from ``make flow`` on the tree of commit bf0f8c4 (routed, RC extracted, each corner
+loaded alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, hit high time
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow, 40 %
+     - 0.064
+     - 0.255
+   * - slow, 60 %
+     - 0.042
+     - 0.171
+   * - fast, 40 %
+     - 0.156
+     - 0.105
+   * - fast, 60 %
+     - 0.387
+     - 0.105
+
+The route has no violations. The worst setup path is the second therm register
+(``therm_fall`` to ``therm_sync``) at slow with 60 % high time, which has no logic on it. Its
+42 ps of slack is also all the time a metastable first stage gets to resolve at that corner.
+A therm bit that is still moving at the falling edge comes from a hit within about 1 ps of an
+edge, which the count treats as noise either way.
 
 Channel performance
 -------------------
@@ -83,7 +196,7 @@ The channel sweep runs the whole channel with the hand-set codes (145, 116, 93, 
 while the hit slides 5 ps a cycle across a window that holds the five edges with 50 ps to
 spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear), so they
 are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
-hit_clk, as the calibration logic will capture it.
+hit_clk, as the calibration logic captures it.
 
 Figures from ``signoff sim signoff/turnip.toml sweep`` at commit 1cd9db8 (tt and slow_cold)
 and from ``signoff run signoff/turnip.toml`` at commit cd9482c (fast_hot, whose window did not
@@ -190,6 +303,201 @@ Figures from ``make power`` (``signoff sim benches/power.toml power``) at commit
 The total differs from the sweep's figure because the hit stays at one place. Over half of
 what the phase buffers and the hit tree switch is their own drains and gates, and both are at
 or over their edge budgets, so the power row is open (see Open items).
+
+Calibration on the channel
+--------------------------
+
+The trim bench calibrates the channel at each corner and mismatch draw in four steps, all
+on the channel with the extracted slice in its five positions:
+
+- The DAC bit currents are read from the supply current in a DC sweep that toggles one bit of
+  one cell at a time.
+- Each cell's first rising edge from its operating point is timed at five code sets. With
+  the bit currents this fits t0, Q and I0 of D(c) = t0 + Q / (I0 + sum of the bit currents).
+- A 22-period run of the channel at the codes a first model would choose gives the running
+  delay (the creep of the mirror gate is taken as current drawn from the base), and each
+  flip-flop's threshold against its out edge by a hit search inside ngspice. The falling
+  edges and the settling of therm come from the same run.
+- ``turnip_cal`` calibrates the fitted model in Verilator with random hits at 250 MHz. The
+  channel then runs 17 periods at the chosen codes, and a hit search finds each of its
+  five edges near the model's prediction.
+
+Every deck of a run shares the same circuit lines, so the characterisation and the check
+see one mismatch draw. The check's cell 5 delay at code 145 matched the characterisation's
+within 0.15 ps in every run below, against 1.3 to 5.8 ps between different draws. The path
+jitter the model adds at each hit is the jitter bench's figure at that corner (1.02, 1.36 and
+0.94 ps), and is not drawn again for each sample.
+
+Bins are from the figures of ``make model-params`` on the tree of commit f2a9ea8 (tt,
+slow_cold and fast_hot, no mismatch) and of ``signoff sim signoff/turnip.toml trim --corner tt
+--samples 8`` at commit 0873259 (seeds 1 to 8). The hand-set codes are 145, 116, 93 and 75,
+with code5 at 145 throughout. The table was printed by ``doc/trim_tables.py`` from those run
+folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bins, hand-set codes (model, ps)
+     - Codes 1 to 4
+     - Bins after trim (model, ps)
+     - Bins after trim (extracted channel, ps)
+     - Model against channel (ps)
+     - Cycles
+   * - tt
+     - 42.4, 43.9, 41.1, 72.7
+     - 145, 111, 86, 66
+     - 50.9, 50.9, 50.2, 48.1
+     - 52.0, 49.3, 50.0, 48.7
+     - 0.98
+     - 923262
+   * - slow_cold
+     - 50.7, 47.7, 46.5, 56.5
+     - 142, 115, 92, 73
+     - 48.2, 48.4, 49.6, 51.1
+     - 48.8, 48.1, 49.3, 51.2
+     - 0.70
+     - 923262
+   * - fast_hot
+     - 44.5, 43.6, 41.5, 70.8
+     - 143, 112, 87, 67
+     - 48.9, 49.8, 49.9, 49.1
+     - 47.8, 50.2, 50.0, 48.9
+     - 0.56
+     - 923262
+   * - tt seed 1
+     - 53.6, 58.4, 24.7, 70.2
+     - 139, 113, 95, 68
+     - 51.1, 48.6, 49.0, 50.4
+     - 52.3, 47.8, 48.6, 51.1
+     - 0.77
+     - 923811
+   * - tt seed 2
+     - 39.7, 52.8, 39.0, 72.8
+     - 139, 107, 88, 66
+     - 47.5, 48.2, 52.6, 48.1
+     - 49.4, 46.6, 52.6, 48.2
+     - 2.05
+     - 923957
+   * - tt seed 3
+     - 39.1, 61.1, 35.3, 77.5
+     - 134, 102, 88, 65
+     - 48.9, 48.0, 51.2, 50.3
+     - 46.8, 47.6, 50.6, 50.6
+     - 2.52
+     - 924393
+   * - tt seed 4
+     - 36.4, 37.2, 28.2, 107.1
+     - 139, 103, 77, 53
+     - 51.3, 50.6, 52.0, 46.9
+     - 51.2, 52.5, 49.4, 48.4
+     - 1.67
+     - 922857
+   * - tt seed 5
+     - 50.1, 33.5, 42.6, 72.6
+     - 145, 118, 85, 66
+     - 46.7, 54.5, 49.6, 48.1
+     - 47.1, 54.6, 49.2, 47.9
+     - 0.34
+     - 925312
+   * - tt seed 6
+     - 29.4, 49.9, 31.6, 86.9
+     - 146, 104, 84, 61
+     - 50.9, 49.5, 48.8, 49.7
+     - 51.5, 49.6, 50.1, 49.9
+     - 1.80
+     - 924993
+   * - tt seed 7
+     - 41.7, 33.1, 66.7, 59.6
+     - 142, 109, 81, 71
+     - 49.8, 47.6, 50.6, 49.1
+     - 49.9, 48.2, 51.3, 47.6
+     - 1.26
+     - 922867
+   * - tt seed 8
+     - 27.4, 42.9, 35.7, 78.7
+     - 155, 111, 85, 65
+     - 48.3, 51.7, 45.1, 52.5
+     - 49.7, 52.3, 43.0, 52.3
+     - 1.51
+     - 924286
+
+The worst calibrated bin is 4.9 ps from 50 ps on the model and 7.0 ps on the extracted
+channel (seed 8), against 12 and 18 ps. Model and channel edges agree within 0.98 ps at the
+three corners, against 3 ps, and within 2.52 ps over the eight seeds. The fit's largest
+residual is 0.86 ps (slow_cold), and the chosen codes keep at least 53 codes from either rail.
+Each run took 454 to 528 CPU s on the 8-core machine beside other runs.
+
+With the hand-set codes and no mismatch the extracted sweep reads bins of 45, 40, 45 and
+70 ps at tt, 50, 50, 45 and 55 ps at slow_cold and 45, 45, 40 and 70 ps at fast_hot, in 5 ps
+steps (see Channel performance), close to the model's figures in the table.
+
+A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,048,576.
+``make model-seeds`` calibrates 200 draws of the model at each corner, with mismatch drawn from
+the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
+sigmas). On the typed parameter sets that came before the fitted ones, every draw ended in
+done, and the worst bin's error reached 4.47, 4.26 and 4.65 ps at the 99th percentile and
+6.50 ps at most (fast_hot). That run has not been repeated with the fitted sets.
+
+Model parameters
+----------------
+
+The fitted sets of the three corners are in ``model/params`` (``make model-params``, tree of
+commit f2a9ea8). Cells 1 to 4 fit over codes 36 to 160 and cell 5 over codes 120 to 230, so
+cell 5's t0, Q and I0 trade against each other and only its delay over that range is meant.
+Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - t0, cells 1 to 4 (ps)
+     - 69.2 to 69.5
+     - 76.4 to 78.2
+     - 41.7 to 42.0
+   * - Q, cell 1 (ps uA)
+     - 17172
+     - 19111
+     - 19270
+   * - I0, cell 1 (uA)
+     - 24.1
+     - 28.4
+     - 25.7
+   * - Bit currents, cell 1, bits 0 to 7 (uA)
+     - 0.273, 0.506, 1.01, 2.02, 4.05, 8.08, 16.1, 32.5
+     - 0.264, 0.499, 1.00, 2.00, 4.00, 7.98, 15.9, 32.1
+     - 0.286, 0.514, 1.03, 2.05, 4.09, 8.18, 16.4, 32.7
+   * - Flip-flop offsets 1 to 5 at their reference delays (ps)
+     - -50.6, -54.4, -59.1, -62.6, -50.4
+     - -83.2, -91.1, -97.0, -103.7, -84.9
+     - -37.2, -40.2, -43.0, -45.8, -37.3
+   * - Offset slope against delay
+     - -0.09 to -0.11
+     - -0.17
+     - -0.06 to -0.07
+   * - Falling edge, cells 1 to 4 and cell 5 (ps)
+     - 1008 to 1011, 1211
+     - 1146 to 1148, 1353
+     - 941 to 944, 1144
+   * - Hit to settled therm (ps)
+     - 321 to 357
+     - 520 to 634
+     - 238 to 255
+   * - Path jitter (ps rms)
+     - 1.02
+     - 1.36
+     - 0.94
+
+Bit 0 draws more than half of bit 1 because its one cascode is drawn at half width. A planted
+fault wires bit 5's switch to the bit 6 line in the schematic and the layout alike. The trim
+bench then reads bit 5 at no current and bit 6 at 96 units, the search cannot reach the
+currents between, and at tt calibration ended in cal_error with a model bin 69 ps off (run on
+a patched copy at commit 0873259). A bit 5 drawn at half its weight was tried first and is not
+caught: the DC sweep measures it, and calibration at tt moved cell 1 from code 145 to 161
+and ended with bins within 2.6 ps.
 
 Delay cell
 ----------
@@ -585,4 +893,5 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
-- The calibration logic and its model are not built.
+- The model seeds' quantiles were made with the typed parameter sets, not yet with the
+  fitted ones.

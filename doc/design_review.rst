@@ -5,8 +5,7 @@ The TURNIP channel architecture was reviewed before design work by reading and h
 calculation, against the specification and its locked limits. Eleven faults were found, each with a concrete failing
 case, and the plan was changed for every one of them. No limit was eased. A second reading of
 the plan added three cases (R1 to R3 below). The table keeps each case with its fix and the
-test or run that covers it. "Later" marks a fix whose part is not built yet; those parts are
-listed in ``signoff/pending``.
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +32,9 @@ listed in ``signoff/pending``.
      - serious
      - code5 puts D_5 at least 50 ps above the minimum at every corner. Calibrated window of
        260 ps. Three dummy cell inputs on the late net at the far slices.
-     - cell bench code5_margin_ps at every corner; trim min_code_margin (later)
+     - cell bench code5_margin_ps at every corner; trim min_code_margin and
+       model_bin_error_ps at every corner and mismatch sample; logic bench cases
+       allowances_early and allowances_late
    * - 3
      - Holding the starved stage's input at its trip point makes .noise see an amplifier and
        no DAC noise.
@@ -46,7 +47,8 @@ listed in ``signoff/pending``.
        still sets done.
      - serious
      - Hit requirement stated. A final count check sets cal_error instead of done.
-     - logic bench cases (later)
+     - logic bench cases hit_locked_625, hit_exact_third, hit_500 and
+       hit_625_plus_100ppm, each ending in cal_error; random hits at every corner
    * - 5
      - therm settles 130 to 370 ps after the hit pin and was captured on the same rising
        edge, so a word can mix two hits.
@@ -54,13 +56,15 @@ listed in ``signoff/pending``.
      - therm registered on the falling edge of hit_clk, then once more. Hit high for at least
        40 % of its period. The flow constrains therm against the falling edge.
      - sweep therm_delay_ps at every corner, which shows hits near an edge settling after
-       the hit falls (open, in ``signoff/pending``); flow_setup and flow_hold (later)
+       the hit falls (open, in ``signoff/pending``); flow_setup and flow_hold with therm
+       against the falling edge at 40 and 60 % high time
    * - 6
      - vbp carries tens of picofarads and settles in microseconds. A late bias flips an
        early MSB decision that the search cannot undo.
      - serious
      - Calibration waits 2^13 hits after start. The datasheet gives the settling time.
-     - ``make bias-settle`` at slow_cold; logic bench case with a slow bias (later)
+     - ``make bias-settle`` at slow_cold; logic bench case bias_late (currents ramping in
+       over 10 us)
    * - 7
      - The trim run's CPU time was underestimated by a factor of about 2, past the CI budget
        on two cores.
@@ -73,7 +77,7 @@ listed in ``signoff/pending``.
        be missed.
      - moderate
      - No clock gate. start is a level request synchronised on hit_clk.
-     - logic bench and reset test (later)
+     - logic bench cases restart_mid_search, start_short and start_after_done; reset test
    * - 9
      - An unstarved delay of 200 ps at slow_cold gives a supply slope near -0.5 ps/mV, past
        the limit near code 255.
@@ -92,7 +96,8 @@ listed in ``signoff/pending``.
        decision cannot be undone.
      - moderate
      - One redundant SAR step, then one-code steps from a shared four-bin histogram.
-     - trim model_bin_error_ps and cal_cycles (later)
+     - trim model_bin_error_ps and cal_cycles at every corner and mismatch sample;
+       ``make model-seeds`` (200 draws a corner, per-bin quantiles)
    * - R1
      - Cells that fall almost together give out-of-order codes (11101). A pair decoder adds
        them to the wrong bin, and a decoder that drops them miscalibrates cell 1 by about
@@ -100,14 +105,16 @@ listed in ``signoff/pending``.
      - serious
      - Each cell's count is the hits with its own bit set and the late cell's bit clear, and
        bins are differences of these counts. The model gets a fall time per cell.
-     - sweep analysis (bins from per-cell counts) and its tests; turnip_cal and model (later)
+     - sweep analysis (bins from per-cell counts) and its tests; turnip_cal counts; the
+       model's fall time per cell; logic bench case out_of_order
    * - R2
      - A 320 MHz hit from the same reference lands on only 64 phases 25 ps apart, so a bin
        from 26 to 51 ps meets its count target and done is set.
      - serious
      - The hit phases within each step must cover the period evenly, with no gap above
        1 ps. Stated at the hit port and checked in the calibration bench.
-     - datasheet hit port; logic bench case (later)
+     - datasheet hit requirements; logic bench case hit_320_same_reference, which the
+       bench flags
    * - R3
      - The hit port set no low time. At 80 % high only 320 ps are left for precharge and the
        half-cycle therm path, while the flow assumes 800 ps.
@@ -115,7 +122,7 @@ listed in ``signoff/pending``.
      - Hit high time 40 to 60 % of its period. Half-cycle paths timed at both limits.
      - flop bench precharge with 640 ps of low time; ``make sweep-duty`` runs the channel at
        both limits at slow_cold (codes correct at both, therm settling open); half-cycle
-       timing in the flow (later)
+       timing in the flow at 40 and 60 %
 
 Review of the first channel
 ---------------------------
@@ -208,8 +215,12 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        spare. The DAC fault moved to a short slice bench. Looser tolerances were measured
        and refused, KLU taken in the transient benches. The cell bench stops each first
        edge early, steps the supply only in the calibrated window and runs five anchors
-       until they settle. CI then costs about 78 CPU minutes (1199 s of wall time).
-     - run cost note; the CI run at commit 7253651
+       until they settle. CI then costs about 78 CPU minutes (1199 s of wall time). With
+       the calibration built, the trim bench characterises on the channel itself in about
+       45 periods a run, and its planted fault stops after the model's calibration when that
+       ends in cal_error. CI then costs about 192 CPU minutes (about 36 minutes of wall
+       time), under the 200 set for this stage.
+     - run cost note; the CI runs at commits 7253651 and c225d3b
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

@@ -416,3 +416,13 @@ First period at slow_cold
 Comparisons in ngspice control blocks
    ``>`` and ``<`` inside a control block's ``let`` or ``if`` act as file redirection, so the
    searches use ``gt`` and ``lt``.
+
+The planted DAC fault at slow_cold
+   With bit 5's switch on the bit 6 line, cell 1 at code 36 draws 4 units at slow_cold, and
+   its ramp outlasted the phase's high time, so the bench stopped on a missing first edge
+   (``bash .ci/run`` at commit c225d3b). A code with no first edge is now left out of that
+   cell's fit, which still needs four codes. The flip-flop run then stopped on flip-flop 3,
+   whose ones and zeros overlapped by 2.3 ps at the codes a first model chose for the broken
+   DAC. The characterisation now takes such an overlap, up to its 6 ps bracket limit, as the
+   bracket, while the channel check keeps its 0.5 ps. In both cases signoff counted the row as
+   not measured rather than failed, so the fault was not counted as caught.

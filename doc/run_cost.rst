@@ -8,58 +8,91 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit 7253651, on the 8-core development
-machine with an empty HOME. CPU seconds are ngspice's analysis time of each run.
+Figures from ``bash .ci/run`` on a clean clone at commit c225d3b, on the 8-core development
+machine with an empty HOME. CPU seconds are each run's own ``cpu_s`` (ngspice's analysis
+time, or the command's child processes for trim, logic, reset and flow). That run failed on
+one planted fault (see below), and every other check ran to its end.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Devices
      - CPU s at tt
      - CPU s at slow_cold
      - CPU s at fast_hot
      - CPU s
-   * - sweep (turnip.toml)
-     - 753
-     - 895
-     - 789
-     - 938
-     - 2622
-   * - cell (turnip.toml)
-     - 175
-     - 497
-     - 483
-     - 432
-     - 1413
-   * - jitter (turnip.toml)
-     - 177
-     - 48
-     - 55
+   * - sweep
+     - 820
+     - 734
+     - 875
+     - 2428
+   * - cell
+     - 456
+     - 454
+     - 405
+     - 1315
+   * - jitter
      - 42
-     - 145
+     - 48
+     - 33
+     - 123
+   * - trim, three corners
+     - 442
+     - 414
+     - 522
+     - 1378
+   * - trim, eight mismatch samples at tt
+     - 493 to 551
+     -
+     -
+     - 4225
+   * - logic and reset (no corners)
+     - 37
+     -
+     -
+     - 37
+   * - flow (no corners)
+     - 535
+     -
+     -
+     - 535
    * - slice (slice.toml)
-     - 181
-     - 76
-     - 73
-     - 70
-     - 219
+     - 52
+     - 56
+     - 50
+     - 157
    * - fault dac_bit2_on_bit3 (slice bench)
-     - 181
-     - 74
-     - 74
-     - 71
-     - 219
+     - 61
+     - 65
+     - 55
+     - 180
+   * - fault dac_bit5_on_bit6 (trim bench)
+     - 361
+     - 45
+     - 417
+     - 823
+   * - fault cal_therm4_ignored (logic bench)
+     - 31
+     -
+     -
+     - 31
 
-The simulations add up to 4618 CPU s. DRC, LVS and extraction took 18 s in the sign-off
-run, the slice's drawing and extraction about 11 s each time (three times, the two fault
-builds included) and the tests 19 s, so the run costs about 78 CPU minutes, under the
-ceiling of 90 CPU minutes set once the slice is extracted. The sweep takes 57 % of it and
-the cell bench 31 %. A two-core machine should need about 40 minutes (an estimate, not a
-run), inside CI's 120.
+The runs add up to 11232 CPU s. The drawing and extraction of the slice (three times, the
+two layout-building faults included), DRC and LVS, three Verilator builds of about 60 s and
+the tests add about 300 s, so the run costs about 192 CPU minutes, inside the 200 CPU minutes
+set once the calibration is built. The trim bench takes 50 % of it, the sweep 21 % and the
+flow 5 %. The trim fault stops after the model's calibration when it ends in cal_error, as it
+does there, so it costs a characterisation and no channel check. At slow_cold that run stopped
+earlier on a missing first edge, a fault of the bench that is repaired since: run through the
+model's calibration it costs about 360 s more, which brings the total near 198 CPU minutes.
+The whole of ``bash .ci/run`` took about 36 minutes of wall time. A two-core machine should
+need about 100 minutes (an estimate, not a run), inside CI's 120.
 
-The whole of ``bash .ci/run`` took 1199 s of wall time, the Python packages' install included.
-At commit 7845ace the same run cost about 104 CPU minutes (sweep 2954 s, cell bench 2748 s).
+Where the trim run's time goes: the DC sweep of the bit currents (30 to 85 s, most points
+fall back to gmin stepping), five first edges from their operating points, a 22-period
+running channel with the flip-flops' threshold searches, and a 17-period check at the chosen
+codes. That is about 45 channel periods at 10 to 13 CPU s each. Characterisation on the
+channel rather than on lone slices keeps one mismatch draw for the fit and the check.
 
 Where the channel's time goes
 -----------------------------
@@ -144,3 +177,9 @@ Longer runs are make targets outside CI:
    * - ``make blocks``
      - flop and hit tree benches at three corners
      - about 7 min
+   * - ``make model-params``
+     - the trim bench at the three corners, fits copied to ``model/params``
+     - about 9 min with three jobs
+   * - ``make model-seeds``
+     - 200 model draws a corner calibrated in Verilator
+     - about 12 CPU min with one job

@@ -153,6 +153,12 @@ def test_threshold_out_of_order_fails():
         waves.threshold(np.array([-52, -49, -50]) * 1e-12, np.array([0, 1, 1]))
 
 
+def test_threshold_takes_overlap_within_its_limit():
+    middle, gap = waves.threshold(np.array([-52, -49, -50]) * 1e-12, np.array([0, 1, 1]), 6e-12)
+    assert middle == pytest.approx(-50.5e-12)
+    assert gap == pytest.approx(3e-12)
+
+
 def test_threshold_takes_small_overlap():
     middle, gap = waves.threshold(np.array([-52, -50.2, -50.4, -48]) * 1e-12, np.array([1, 1, 0, 0]))
     assert middle == pytest.approx(-50.3e-12)
@@ -242,12 +248,18 @@ def test_garbled_output_fails(tmp_path):
         waves.read(path, with_hits=True)
 
 
-def test_first_edge_missing_fails(tmp_path):
+def test_first_edge_missing_is_nan(tmp_path):
     path = tmp_path / "first.txt"
     write_running(path, [350, 400, 450, 5000, 350], [420], [[0] * 5], periods=1)
     periods = waves.Periods(waves.read(path, with_hits=False), 1.2, whole=False)
-    with pytest.raises(MeasureError, match="cell \\[4\\]"):
-        periods.first()
+    delay, gate = periods.first()
+    assert np.isnan(delay[3]) and np.all(np.isfinite(np.delete(delay, 3)))
+
+
+def test_fit_without_enough_edges_fails():
+    # Two of the six codes lost their first edge, which leaves too few for the fit
+    with pytest.raises(MeasureError, match="four different codes"):
+        fit.fit_delays(WEIGHTS, CODES[:3], delays(WEIGHTS)[:3])
 
 
 # PARAMETER FILE

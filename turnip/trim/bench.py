@@ -195,15 +195,19 @@ def settle_times(periods, found):
     return np.nanmax(settle, axis=0)
 
 
-def thresholds(periods, limit_ps):
+def thresholds(periods, limit_ps, overlap_ps=None):
     """Each flip-flop's out-less-hit threshold and bracket (ps) from the hits of the
-    periods from FIRST_READ on."""
+    periods from FIRST_READ on. Ones and zeros may overlap by overlap_ps, which then
+    counts as the bracket."""
     y = (periods.out - periods.hit[:, None])[FIRST_READ:]
     therm = periods.therm[FIRST_READ:]
     found = []
     for k in range(CELLS):
         try:
-            middle, gap = waves.threshold(y[:, k], therm[:, k])
+            if overlap_ps is None:
+                middle, gap = waves.threshold(y[:, k], therm[:, k])
+            else:
+                middle, gap = waves.threshold(y[:, k], therm[:, k], overlap_ps * 1e-12)
         except MeasureError as error:
             raise MeasureError(f"flip-flop {k + 1}: {error}") from None
         if gap * 1e12 > limit_ps:
@@ -232,13 +236,19 @@ def characterise(run):
     reference = [96] * CELLS
     weights = bit_currents(run, reference)
     sets, delays, gates = first_edges(run)
+    # A code whose ramp outlasts the phase's high time has no first edge. Such a code is
+    # left out of that cell's fit, which still needs four codes.
+    seen = np.isfinite(delays) & np.isfinite(gates)
     first, residuals, curves = [], [], []
     for k in range(CELLS):
-        cell, residual = fit.fit_delays(weights[k], sets[:, k], delays[:, k])
+        cell, residual = fit.fit_delays(weights[k], sets[seen[:, k], k], delays[seen[:, k], k])
         first.append(cell)
         residuals.append(residual)
-        curves.append(fit.gate_curve(delays[:, k], gates[:, k]))
+        curves.append(fit.gate_curve(delays[seen[:, k], k], gates[seen[:, k], k]))
     model.first_delay5 = float(delays[list(sets[:, 4]).index(CODE5), 4])
+    if not np.isfinite(model.first_delay5):
+        raise MeasureError(f"cell 5 has no first edge at code {CODE5}")
+    model.figures["first_edges_missing"] = int(np.sum(~seen))
 
     codes, predicted, guessed, creep = guess_codes(first, curves, weights)
     # The first hit goes where cell 1's first edge is expected
@@ -247,7 +257,10 @@ def characterise(run):
     periods = running(run, "trim_flops", codes, plan, searches)
     model.lag_ps = hit_lag(periods) - plan[0] * 1e12
     delay, tail = settled_columns(periods.delay())
-    found = thresholds(periods, FLOP_BRACKET_LIMIT_PS)
+    # The characterisation takes an overlap of ones and zeros as its bracket, because a
+    # slow out edge far from the calibrated codes can decide a few ps either way. Its
+    # error then shows in the agreement with the check, which keeps the tight overlap.
+    found = thresholds(periods, FLOP_BRACKET_LIMIT_PS, FLOP_BRACKET_LIMIT_PS)
     late_ps, _ = waves.settled(periods.late - periods.early)
     late_error = [0.0] * (CELLS - 1) + [PHASE_STEP_PS - late_ps * 1e12]
 

@@ -107,13 +107,9 @@ class Periods:
         return self.out - self.own_phase
 
     def first(self):
-        """First edge of each cell (s) and its pair-gate crossing after out (s)."""
-        delay = self.delay()[0]
-        gate = (self.sense - self.out)[0]
-        if np.any(np.isnan(delay)) or np.any(np.isnan(gate)):
-            missing = [k + 1 for k in range(CELLS) if np.isnan(delay[k]) or np.isnan(gate[k])]
-            raise MeasureError(f"no first edge or pair-gate crossing of cell {missing}")
-        return delay, gate
+        """First edge of each cell (s) and its pair-gate crossing after out (s), NaN where a
+        cell has none inside the run."""
+        return self.delay()[0], (self.sense - self.out)[0]
 
 
 def settled(series, group=3, largest_ratio=0.85):
@@ -135,7 +131,7 @@ def settled(series, group=3, largest_ratio=0.85):
     return float(last + tail), float(tail)
 
 
-def threshold(y, bits):
+def threshold(y, bits, overlap_limit=OVERLAP_LIMIT):
     """Flip-flop threshold in out-less-hit time (s): midway between the largest y that
     read 1 and the smallest that read 0, with the gap between them. A hit that left the
     latch undecided (bit nan) lies within BALANCED_SPREAD of the threshold."""
@@ -152,7 +148,7 @@ def threshold(y, bits):
 
     # Residual creep of the pair gates against out moves the edge by a few tenths of a
     # picosecond over the run, so ones and zeros may overlap by that much.
-    if low - high > OVERLAP_LIMIT:
+    if low - high > overlap_limit:
         raise MeasureError(f"a hit {low * 1e12:.2f} ps from out reads 1 and one at "
                            f"{high * 1e12:.2f} ps reads 0")
     return 0.5 * (low + high), abs(high - low)

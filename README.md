@@ -5,9 +5,9 @@ monitor, in IHP SG13G2 on sg13_lv devices. It places four 50 ps bins between two
 that are 200 ps apart at 625 MHz. Four current-starved delay cells take the early phase and a
 fifth, matched cell takes the late phase at a fixed code. Each cell has its own 8-bit
 cascoded PMOS current DAC fed from one shared mirror. Five StrongARM flip-flops, clocked by
-the hit, sample the five delayed phases into a thermometer code. A code-density search (not
-built yet) trims cells 1 to 4 so that cell k sits (k - 1) x 50 ps after the fifth cell's edge
-at every corner.
+the hit, sample the five delayed phases into a thermometer code. A code-density search in
+SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cell k sits
+(k - 1) x 50 ps before the fifth cell's edge at every corner.
 
 ```
  phase_early ─▶ phase_buffer ─┬─▶ delay_cell 1 ─▶ sense_flop 1 ─▶ therm0
@@ -23,14 +23,15 @@ at every corner.
 
 ## Results
 
-Figures from `signoff run` on `signoff/slice.toml` and `signoff/turnip.toml` at commit
-cd9482c, with the sweep at tt and slow_cold run again at commit 1cd9db8 after its window moved
-(`signoff sim signoff/turnip.toml sweep`). The slice (delay cell, DAC and flip-flop) is
+Figures from `bash .ci/run` on a clean clone at commit c225d3b (`signoff run` on
+`signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
-why `signoff` labels the channel's rows "on the schematic". The worst corner is given where a
-row holds at every corner. The drawn slice passes DRC, LVS and extraction, and
-`signoff run signoff/slice.toml` ends SIGNOFF PASS with both of its planted faults caught.
+why `signoff` labels the channel's rows "on the schematic". Model rows come from the
+real-number model fitted to that run's own simulations of the channel. The worst corner or
+sample is given where a row holds at every one. The drawn slice passes DRC, LVS and
+extraction, and `signoff run signoff/slice.toml` ends SIGNOFF PASS with both of its planted
+faults caught.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -42,13 +43,29 @@ row holds at every corner. The drawn slice passes DRC, LVS and extraction, and
 | Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.282 ps/mV | fast_hot | met |
 | Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.36 ps rms | slow_cold | met |
 | Jitter stretch goal | at most 0.8 ps rms | 1.36 ps rms | slow_cold | missed, stretch |
+| Calibrated bins, model, every corner (trim_model_bins) | within 12 ps of 50 ps | 1.89 ps | tt | met |
+| The same, eight mismatch seeds (trim_model_bins_mismatch) | within 12 ps | 4.94 ps | seed 8 | met |
+| Calibrated bins stretch goal (model) | within 6 ps | 1.89 ps | tt | met, stretch |
+| Calibration length at 250 MHz hits (trim_cycles) | at most 1,048,576 cycles | 923,262 | all three | met |
+| Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 2.18 ps | fast_hot | met |
+| The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 7.00 ps | seed 8 | met |
+| Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 0.98 ps | tt | met |
+| Verilator bench of the calibration logic (logic_bench) | 0 failed checks | 0 of 16 cases | | met |
+| Icarus reset test (logic_reset) | 0 unknown outputs | 0 | | met |
+| Flow: hit clock period, derate (flow_period, flow_derate) | 1.6 ns, at least 5 % | 1.6 ns, 5 % | | met |
+| Flow: setup and hold slack, slow and fast, 40 and 60 % high (flow_setup, flow_hold) | at least 0 | 0.042 ns, 0.105 ns | slow 60 %, fast | met |
+| Flow: routing violations (flow_route) | 0 | 0 | | met |
 | Drawn slice alone, span (slice_span) | at least 160 ps | 511 ps | tt | met |
 | Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.18 ps | slow_cold | met |
-| Calibration rows (trim_*), logic rows (logic_*, flow_*) |  |  |  | not built yet (pending) |
 
-With the hand-set codes the sweep reads bins of 45, 40, 45, 70 ps at tt, in 5 ps steps; calibration,
-not built yet, is what brings them to 50 ps. `signoff/pending` lists every row not met and
-every part not built, with its reason.
+With the hand-set codes (145, 116, 93, 75) the sweep reads bins of 45, 40, 45 and 70 ps at tt,
+in 5 ps steps. Calibration moves the codes to 145, 111, 86 and 66 at tt and brings every bin
+within 2.2 ps of 50 ps on the extracted channel. The planted logic fault and the DAC fault of
+the slice were caught in that run. The planted DAC fault of the channel (bit 5's switch on the
+bit 6 line) was caught at tt and fast_hot, where calibration ended in cal_error with a model
+bin 68 to 69 ps off, but at slow_cold the trim bench stopped on a code with no first edge,
+which made that CI run fail. The bench now leaves such a code out of the fit.
+`signoff/pending` lists every row not met, with its reason.
 
 ## Running it
 
@@ -66,8 +83,17 @@ status is non-zero when `signoff sim` reported a missed row or a failed run, or 
 could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 
 `.ci/run` ends in the test command `make check`, which runs the measurement tests (pytest),
-draws and extracts the slice (`make extract`, with Magic), then runs `signoff run` on each
-configuration in `signoff/` and prints `signoff/pending`. `make cell`, `make jitter`,
+draws and extracts the slice (`make extract`, with Magic), builds the Verilator bench of the
+calibration logic (`make logic-build`), then runs `signoff run` on each configuration in
+`signoff/` and prints `signoff/pending`. It needs Verilator, Icarus Verilog, Yosys, OpenROAD
+and the OpenROAD flow scripts (`FLOW_HOME`) as installed on the machine.
+
+The calibration has its own targets. `make trim CORNER=tt` runs one trim run (the channel
+characterised, the model fitted, calibrated in Verilator and checked on the channel), `make
+logic` the Verilator bench's cases in `tests/cases/logic`, `make reset` the Icarus reset
+test, and `make flow` the OpenROAD flow with its timing. `make model-params` fits the
+model's parameters at the three corners into `model/params`, and `make model-seeds`
+calibrates 200 mismatch draws of the model at each corner. `make cell`, `make jitter`,
 `make blocks`, `make bias-settle`, `make crossings` and `make mismatch` run the other
 benches, `make edges` finds the running channel's edges to 1 ps and compares them with the
 cell bench, `make power` gives the channel's power block by block, and `make layout-png`
@@ -85,8 +111,12 @@ with its reason.
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `phase_buffer`, `bias_mirror`, `current_dac`, `delay_cell`, `cell_load`, `hit_tree`, `sense_flop`, and the levels `turnip_slice` and `turnip_channel` |
 | `layout/` | The Magic script that draws `turnip_slice` from the kit's device generators (`make layout`), and the configuration that extracts it (`make extract`) |
-| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, `slice`, block, crossing and mismatch benches), their Python post-processing and the main job `sweep_job.py` |
-| `turnip/` | The measurement package (sweep, cell and jitter analysis, netlist device count) and the folding of the extracted slice's parallel fingers |
+| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, `slice`, `trim`, block, crossing and mismatch benches), their Python post-processing, the trim command, the Verilator logic bench, the Icarus reset test and the main job `sweep_job.py` |
+| `rtl/` | `turnip_cal`, the code-density calibration logic |
+| `model/` | The real-number SystemVerilog model of the channel and its fitted parameters at the three corners |
+| `flow/` | The script and settings that take `turnip_cal` through the stock OpenROAD flow and time it |
+| `mk/` | Make targets of the logic, flow and trim benches, included by the Makefile |
+| `turnip/` | The measurement package (sweep, cell and jitter analysis, netlist device count), the trim bench's characterisation, fit and edge search, and the folding of the extracted slice's parallel fingers |
 | `tests/` | pytest tests of the measurements, their cases, and planted faults |
 | `signoff/` | The sign-off configurations of the channel and the drawn slice, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design failures, crossed corners, run cost, plots and their generators |
