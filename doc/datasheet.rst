@@ -332,7 +332,7 @@ Bins are from the figures of ``make model-params`` on the tree of commit f2a9ea8
 slow_cold and fast_hot, no mismatch) and of ``signoff sim signoff/turnip.toml trim --corner tt
 --samples 8`` at commit 0873259 (seeds 1 to 8). The hand-set codes are 145, 116, 93 and 75,
 with code5 at 145 throughout. The table was printed by ``doc/trim_tables.py`` from those run
-folders.
+folders. CI on a clean clone at commit 4249714 gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -494,8 +494,8 @@ Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
 Bit 0 draws more than half of bit 1 because its one cascode is drawn at half width. A planted
 fault wires bit 5's switch to the bit 6 line in the schematic and the layout alike. The trim
 bench then reads bit 5 at no current and bit 6 at 96 units, the search cannot reach the
-currents between, and at tt calibration ended in cal_error with a model bin 69 ps off (run on
-a patched copy at commit 0873259). A bit 5 drawn at half its weight was tried first and is not
+currents between, and calibration ended in cal_error with a model bin 61 to 69 ps off at the
+three corners (``bash .ci/run`` at commit 4249714). A bit 5 drawn at half its weight was tried first and is not
 caught: the DC sweep measures it, and calibration at tt moved cell 1 from code 145 to 161
 and ended with bins within 2.6 ps.
 

@@ -218,9 +218,9 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        until they settle. CI then costs about 78 CPU minutes (1199 s of wall time). With
        the calibration built, the trim bench characterises on the channel itself in about
        45 periods a run, and its planted fault stops after the model's calibration when that
-       ends in cal_error. CI then costs about 192 CPU minutes (about 36 minutes of wall
-       time), under the 200 set for this stage.
-     - run cost note; the CI runs at commits 7253651 and c225d3b
+       ends in cal_error. CI then costs about 173 CPU minutes (1863 s of wall time), under
+       the 200 set for this stage.
+     - run cost note; the CI runs at commits 7253651 and 4249714
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

@@ -8,10 +8,9 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit c225d3b, on the 8-core development
+Figures from ``bash .ci/run`` on a clean clone at commit 4249714, on the 8-core development
 machine with an empty HOME. CPU seconds are each run's own ``cpu_s`` (ngspice's analysis
-time, or the command's child processes for trim, logic, reset and flow). That run failed on
-one planted fault (see below), and every other check ran to its end.
+time, or the command's child processes for trim, logic, reset and flow).
 
 .. list-table::
    :header-rows: 1
@@ -22,71 +21,73 @@ one planted fault (see below), and every other check ran to its end.
      - CPU s at fast_hot
      - CPU s
    * - sweep
-     - 820
-     - 734
-     - 875
-     - 2428
+     - 822
+     - 701
+     - 884
+     - 2407
    * - cell
-     - 456
-     - 454
-     - 405
-     - 1315
+     - 435
+     - 431
+     - 362
+     - 1227
    * - jitter
-     - 42
-     - 48
-     - 33
-     - 123
-   * - trim, three corners
-     - 442
-     - 414
-     - 522
-     - 1378
-   * - trim, eight mismatch samples at tt
-     - 493 to 551
-     -
-     -
-     - 4225
-   * - logic and reset (no corners)
-     - 37
-     -
-     -
-     - 37
-   * - flow (no corners)
-     - 535
-     -
-     -
-     - 535
-   * - slice (slice.toml)
-     - 52
-     - 56
-     - 50
-     - 157
-   * - fault dac_bit2_on_bit3 (slice bench)
-     - 61
-     - 65
-     - 55
-     - 180
-   * - fault dac_bit5_on_bit6 (trim bench)
-     - 361
+     - 35
      - 45
-     - 417
-     - 823
+     - 38
+     - 117
+   * - trim, three corners
+     - 427
+     - 425
+     - 473
+     - 1325
+   * - trim, eight mismatch samples at tt
+     - 406 to 439
+     -
+     -
+     - 3342
+   * - logic and reset (no corners)
+     - 25
+     -
+     -
+     - 25
+   * - flow (no corners)
+     - 392
+     -
+     -
+     - 392
+   * - slice (slice.toml)
+     - 73
+     - 61
+     - 70
+     - 203
+   * - fault dac_bit2_on_bit3 (slice bench)
+     - 57
+     - 59
+     - 51
+     - 168
+   * - fault dac_bit5_on_bit6 (trim bench)
+     - 267
+     - 242
+     - 310
+     - 819
    * - fault cal_therm4_ignored (logic bench)
      - 31
      -
      -
      - 31
 
-The runs add up to 11232 CPU s. The drawing and extraction of the slice (three times, the
+The runs add up to 10057 CPU s. The drawing and extraction of the slice (three times, the
 two layout-building faults included), DRC and LVS, three Verilator builds of about 60 s and
-the tests add about 300 s, so the run costs about 192 CPU minutes, inside the 200 CPU minutes
-set once the calibration is built. The trim bench takes 50 % of it, the sweep 21 % and the
-flow 5 %. The trim fault stops after the model's calibration when it ends in cal_error, as it
-does there, so it costs a characterisation and no channel check. At slow_cold that run stopped
-earlier on a missing first edge, a fault of the bench that is repaired since: run through the
-model's calibration it costs about 360 s more, which brings the total near 198 CPU minutes.
-The whole of ``bash .ci/run`` took about 36 minutes of wall time. A two-core machine should
-need about 100 minutes (an estimate, not a run), inside CI's 120.
+the tests add about 300 s, so the run costs about 173 CPU minutes, inside the 200 CPU minutes
+set once the calibration is built. The trim bench takes 46 % of it, the sweep 23 % and the
+flow 4 %. The trim fault stops after the model's calibration, which ends in cal_error at every
+corner, so it costs a characterisation and no channel check. The whole of ``bash .ci/run``
+took 1863 s of wall time. A two-core machine should need about 90 minutes (an estimate, not
+a run), inside CI's 120.
+
+The CI run before it, at commit c225d3b, cost about 192 CPU minutes for the same runs with
+the machine more loaded (trim runs of 493 to 551 CPU s at the mismatch samples), and failed:
+its trim fault stopped at slow_cold on a missing first edge (see the design failures).
 
 Where the trim run's time goes: the DC sweep of the bit currents (30 to 85 s, most points
 fall back to gmin stepping), five first edges from their operating points, a 22-period

@@ -23,7 +23,7 @@ SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cel
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit c225d3b (`signoff run` on
+Figures from `bash .ci/run` on a clean clone at commit 4249714 (`signoff run` on
 `signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
@@ -60,11 +60,10 @@ faults caught.
 
 With the hand-set codes (145, 116, 93, 75) the sweep reads bins of 45, 40, 45 and 70 ps at tt,
 in 5 ps steps. Calibration moves the codes to 145, 111, 86 and 66 at tt and brings every bin
-within 2.2 ps of 50 ps on the extracted channel. The planted logic fault and the DAC fault of
-the slice were caught in that run. The planted DAC fault of the channel (bit 5's switch on the
-bit 6 line) was caught at tt and fast_hot, where calibration ended in cal_error with a model
-bin 68 to 69 ps off, but at slow_cold the trim bench stopped on a code with no first edge,
-which made that CI run fail. The bench now leaves such a code out of the fit.
+within 2.2 ps of 50 ps on the extracted channel. The run caught all four planted faults: the
+slice's DAC fault, the layout fault, the logic fault, and the channel's DAC fault (bit 5's
+switch on the bit 6 line), where calibration ended in cal_error with a model bin 61 to 69 ps
+off at the three corners. The run ends `SIGNOFF OPEN` on the power row alone.
 `signoff/pending` lists every row not met, with its reason.
 
 ## Running it
