@@ -435,9 +435,25 @@ steps (see Channel performance), close to the model's figures in the table.
 A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,048,576.
 ``make model-seeds`` calibrates 200 draws of the model at each corner, with mismatch drawn from
 the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
-sigmas). On the typed parameter sets that came before the fitted ones, every draw ended in
-done, and the worst bin's error reached 4.47, 4.26 and 4.65 ps at the 99th percentile and
-6.50 ps at most (fast_hot). That run has not been repeated with the fitted sets.
+sigmas) around the fitted sets in ``model/params``. Every one of the 600 draws ended in done,
+in at most 926,000 cycles. Figures from ``benches/logic/model_seeds.py`` run at each corner
+with one job on the tree of commit 2a211df (model figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Worst bin's error, 99th percentile (ps)
+     - 4.89
+     - 4.24
+     - 4.74
+   * - Worst bin's error, largest of 200 (ps)
+     - 5.92
+     - 4.68
+     - 5.14
 
 Model parameters
 ----------------
@@ -893,5 +909,5 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
-- The model seeds' quantiles were made with the typed parameter sets, not yet with the
-  fitted ones.
+- The trim run costs 406 to 473 CPU s in CI, over the 400 s aimed at, and the flow 392 s,
+  over the 300 s aimed at.

@@ -40,7 +40,7 @@ The logic must close timing at 1.6 ns at the slow corner, where clock to output 
 
 therm changes settle_ps after the hit. A hit within 1 ps of a rising edge adds 110 ps times ln(1 ps / distance), the latch's regeneration at slow_cold, so a bit can settle after the hit has fallen and be read old. The distance is limited to 1 fs.
 
-The parameter sets in model/params are typed from the datasheet and will be replaced by the trim bench's fits.
+The parameter sets in model/params are the trim bench's fits at the three corners without mismatch (`make model-params`).
 
 ## Bench
 
