@@ -38,4 +38,14 @@ xchannel phase_early phase_late hit ibias
 + code5_0 code5_1 code5_2 code5_3 code5_4 code5_5 code5_6 code5_7
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
+* THERM CAPTURE
+* therm and hit_clk drive kit flip-flops clocked on the falling edge, as the logic
+* loads them. They follow the channel, so its mismatch draw does not move.
+xcapture_clk capture_clk hit_clk vbench 0 sg13g2_inv_2
+xcapture0 q0 q0_n capture_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
+xcapture1 q1 q1_n capture_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
+xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
+xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
+xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
+
 .option klu
