@@ -39,13 +39,15 @@ xchannel phase_early phase_late hit ibias
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
 * THERM CAPTURE
-* therm and hit_clk drive kit flip-flops clocked on the falling edge, as the logic
-* loads them. They follow the channel, so its mismatch draw does not move.
-xcapture_clk capture_clk hit_clk vbench 0 sg13g2_inv_2
-xcapture0 q0 q0_n capture_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
-xcapture1 q1 q1_n capture_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
-xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
-xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
-xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
+* therm and hit_clk carry the load of the logic's first stage: each therm bit a kit
+* dfrbp_1 data pin (1.55 fF) and hit_clk an inv_2 input (5.67 fF), the pin capacitance
+* of the kit's typical Liberty (6 % less at slow, 7 % more at fast). Kit flip-flops in
+* their place cost about 40 % more CPU a run at tt; the sweep bench keeps them.
+ccapture0 therm0 0 1.55f
+ccapture1 therm1 0 1.55f
+ccapture2 therm2 0 1.55f
+ccapture3 therm3 0 1.55f
+ccapture4 therm4 0 1.55f
+ccapture_clk hit_clk 0 5.67f
 
 .option klu

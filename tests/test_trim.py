@@ -351,13 +351,37 @@ def test_calibration_faults(tmp_path, script, message):
 # HIT PLANS
 def test_search_plan_takes_every_flip_flop_in_turn():
     creep = np.array([10.0, 12.0, 14.0, 16.0, 4.0])
-    plan, searches = bench.search_plan(400.0, [-50, -55, -60, -65, -50], creep, 15, 1.0)
+    plan, searches = bench.search_plan(400.0, [-50, -55, -60, -65, -50], creep, 15, [1.0] * 5)
     assert plan[0] == pytest.approx(400e-12) and plan[1] == pytest.approx(250e-12)
     assert [entry[1] for entry in plan[2:]] == [0, 1, 2, 3, 4] * 3
     assert searches[3].start == pytest.approx(-65e-12) and searches[3].step == pytest.approx(1e-12)
     # The creep expected from one period to the next shrinks towards the running state
     steps = [entry[2] for entry in plan[2:] if entry[1] == 3]
     assert all(a > b for a, b in zip(steps, steps[1:])) and steps[-1] >= 0
+
+
+def test_search_plan_repeats_the_wide_flip_flops_only():
+    creep = np.array([10.0, 12.0, 14.0, 16.0, 4.0])
+    plan, searches = bench.search_plan(400.0, [-40.0, -70.0], creep, 8, [2.0, 1.5], [1, 3])
+    assert [entry[:2] for entry in plan[2:]] == [(0, 1), (1, 3)] * 4
+    assert len(searches) == 2 and searches[1].start == pytest.approx(-70e-12)
+    assert searches[0].step == pytest.approx(2e-12)
+    # Each search hit takes the creep of its own flip-flop's cell
+    assert plan[2][2] == pytest.approx(12.0 * (bench.creep_share(1) - bench.creep_share(2)) * 1e-12)
+
+
+def test_threshold_takes_the_hits_of_both_searches(tmp_path):
+    first, again = tmp_path / "first.txt", tmp_path / "again.txt"
+    bits = [[1] * 5] * 6
+    # Every out rises 350 ps after phase_early: hits at 380 ps read 1, at 340 ps read 0
+    write_running(first, [350, 350, 350, 350, 150], [380] * 6, bits, periods=6)
+    write_running(again, [350, 350, 350, 350, 150], [340] * 6, [[0] * 5] * 6, periods=6)
+    runs = [waves.Periods(waves.read(path, with_hits=True), 1.2) for path in (first, again)]
+    with pytest.raises(MeasureError, match="one side"):
+        bench.thresholds(bench.search_points(runs[0]), 6.0)
+    found = bench.thresholds(bench.search_points(*runs), 60.0)
+    middle, gap = bench.bracket(bench.search_points(*runs), 0)
+    assert gap == pytest.approx(40.0, abs=1.0) and found[0, 0] == pytest.approx(middle)
 
 
 def test_settle_times_use_far_hits_only(tmp_path):

@@ -26,6 +26,9 @@ HIT_LAG_PS = 9.0             # hit pin after phase pin for equal source times, t
 # thresholds only set the model's offsets, which the channel check then measures against.
 FLOP_BRACKET_LIMIT_PS = 6.0
 CHECK_BRACKET_LIMIT_PS = 3.0
+FLOP_STEP_PS = 2.5            # first step of a search, doubled until the edge is passed
+CHECK_STEP_PS = 1.0
+RETRY_TURNS = 4               # search hits on each flip-flop searched a second time
 FAR_PS = 40.0                 # a hit this far from an edge times the therm settling
 EARLY_PS = 150.0              # the second fixed hit comes this long before the first
 FLOP_TURNS = 20
@@ -152,27 +155,30 @@ def running(run, name, codes, plan, searches):
     return waves.Periods(waves.read(run.folder / f"{name}.txt", with_hits=True), run.vdd)
 
 
-def search_turns(count, start, creep_ps):
-    """Search turns from period start on, the flip-flops in order, each with the creep
-    that its cell's out is expected to add since the period before."""
+def search_turns(count, start, creep_ps, cells):
+    """Search turns from period start on, the searches in order (search i on flip-flop
+    cells[i]), each with the creep that its cell's out is expected to add since the
+    period before."""
     plan = []
     for n in range(start, start + count):
-        k = (n - start) % CELLS
+        index = (n - start) % len(cells)
+        k = cells[index]
         step = creep_ps[k] * (creep_share(n - 1) - creep_share(n))
-        plan.append((k, k, step * 1e-12))
+        plan.append((index, k, step * 1e-12))
     return plan
 
 
-def search_plan(first_hit_ps, thresholds_ps, creep_ps, count, step_ps):
-    """Searches on every flip-flop from its expected threshold (out less hit), after two
-    fixed hits: the first where cell 1's first edge is expected, the second well before
-    every edge.
+def search_plan(first_hit_ps, thresholds_ps, creep_ps, count, steps_ps, cells=tuple(range(CELLS))):
+    """Searches on the flip-flops in cells from their expected thresholds (out less hit),
+    after two fixed hits: the first where cell 1's first edge is expected, the second well
+    before every edge.
 
     The first period after the operating point can run either way (slower than the next
     at slow_cold), so no search hit is placed from it."""
     plan = [first_hit_ps * 1e-12, (first_hit_ps - EARLY_PS) * 1e-12]
-    plan += search_turns(count, FIRST_READ, creep_ps)
-    searches = [decks.Search(threshold * 1e-12, step_ps * 1e-12) for threshold in thresholds_ps]
+    plan += search_turns(count, FIRST_READ, creep_ps, cells)
+    searches = [decks.Search(threshold * 1e-12, step * 1e-12)
+                for threshold, step in zip(thresholds_ps, steps_ps)]
     return plan, searches
 
 
@@ -195,26 +201,36 @@ def settle_times(periods, found):
     return np.nanmax(settle, axis=0)
 
 
-def thresholds(periods, limit_ps, overlap_ps=None):
-    """Each flip-flop's out-less-hit threshold and bracket (ps) from the hits of the
-    periods from FIRST_READ on. Ones and zeros may overlap by overlap_ps, which then
-    counts as the bracket."""
-    y = (periods.out - periods.hit[:, None])[FIRST_READ:]
-    therm = periods.therm[FIRST_READ:]
-    found = []
-    for k in range(CELLS):
-        try:
-            if overlap_ps is None:
-                middle, gap = waves.threshold(y[:, k], therm[:, k])
-            else:
-                middle, gap = waves.threshold(y[:, k], therm[:, k], overlap_ps * 1e-12)
-        except MeasureError as error:
-            raise MeasureError(f"flip-flop {k + 1}: {error}") from None
-        if gap * 1e12 > limit_ps:
+def search_points(*runs):
+    """Each flip-flop's hits (out less hit, s) and therm bits over the periods from
+    FIRST_READ on of one or more running transients of the same draw."""
+    y = np.concatenate([(periods.out - periods.hit[:, None])[FIRST_READ:] for periods in runs])
+    therm = np.concatenate([periods.therm[FIRST_READ:] for periods in runs])
+    return y, therm
+
+
+def bracket(points, k, overlap_ps=None):
+    """Flip-flop k's out-less-hit threshold and bracket (ps). Ones and zeros may overlap
+    by overlap_ps, which then counts as the bracket."""
+    y, therm = points
+    try:
+        if overlap_ps is None:
+            middle, gap = waves.threshold(y[:, k], therm[:, k])
+        else:
+            middle, gap = waves.threshold(y[:, k], therm[:, k], overlap_ps * 1e-12)
+    except MeasureError as error:
+        raise MeasureError(f"flip-flop {k + 1}: {error}") from None
+    return middle * 1e12, gap * 1e12
+
+
+def thresholds(points, limit_ps, overlap_ps=None):
+    """Every flip-flop's threshold and bracket (ps), failing on a bracket over limit_ps."""
+    found = [bracket(points, k, overlap_ps) for k in range(CELLS)]
+    for k, (middle, gap) in enumerate(found):
+        if gap > limit_ps:
             raise MeasureError(f"flip-flop {k + 1}: its nearest hits reading 1 and 0 are "
-                               f"{gap * 1e12:.2f} ps apart (limit {limit_ps:g} ps)")
-        found.append((middle, gap))
-    return np.array(found) * 1e12
+                               f"{gap:.2f} ps apart (limit {limit_ps:g} ps)")
+    return np.array(found)
 
 
 def settled_columns(values):
@@ -253,14 +269,25 @@ def characterise(run):
     codes, predicted, guessed, creep = guess_codes(first, curves, weights)
     # The first hit goes where cell 1's first edge is expected
     first_hit = predicted[0] - creep[0] - HIT_LAG_PS
-    plan, searches = search_plan(first_hit, guessed, creep, FLOP_TURNS, 2.5)
+    plan, searches = search_plan(first_hit, guessed, creep, FLOP_TURNS, [FLOP_STEP_PS] * CELLS)
     periods = running(run, "trim_flops", codes, plan, searches)
+    points = search_points(periods)
+    # A flip-flop whose threshold lay far from its guess ends its search with a wide
+    # bracket. A second run of the same draw searches it again from that bracket.
+    first_found = [bracket(points, k, FLOP_BRACKET_LIMIT_PS) for k in range(CELLS)]
+    wide = [k for k in range(CELLS) if first_found[k][1] > FLOP_BRACKET_LIMIT_PS]
+    model.figures["flop_searches_repeated"] = len(wide)
+    if wide:
+        plan, searches = search_plan(first_hit, [first_found[k][0] for k in wide], creep,
+                                     RETRY_TURNS * len(wide),
+                                     [first_found[k][1] / 4 for k in wide], wide)
+        points = search_points(periods, running(run, "trim_flops_again", codes, plan, searches))
     model.lag_ps = hit_lag(periods) - plan[0] * 1e12
     delay, tail = settled_columns(periods.delay())
     # The characterisation takes an overlap of ones and zeros as its bracket, because a
     # slow out edge far from the calibrated codes can decide a few ps either way. Its
     # error then shows in the agreement with the check, which keeps the tight overlap.
-    found = thresholds(periods, FLOP_BRACKET_LIMIT_PS, FLOP_BRACKET_LIMIT_PS)
+    found = thresholds(points, FLOP_BRACKET_LIMIT_PS, FLOP_BRACKET_LIMIT_PS)
     late_ps, _ = waves.settled(periods.late - periods.early)
     late_error = [0.0] * (CELLS - 1) + [PHASE_STEP_PS - late_ps * 1e12]
 
@@ -349,10 +376,10 @@ def check(run, model, codes):
     thresholds_ps = [model.offsets[k].at(model.cells[k].delay(code)) - model.late_error[k]
                      for k, code in enumerate(codes)]
     first_hit = predicted[0] - creep[0] - model.lag_ps
-    plan, searches = search_plan(first_hit, thresholds_ps, creep, CHECK_TURNS, 1.0)
+    plan, searches = search_plan(first_hit, thresholds_ps, creep, CHECK_TURNS, [CHECK_STEP_PS] * CELLS)
     periods = running(run, "trim_channel", codes, plan, searches)
 
-    found = thresholds(periods, CHECK_BRACKET_LIMIT_PS)
+    found = thresholds(search_points(periods), CHECK_BRACKET_LIMIT_PS)
     crossing, tail = settled_columns(periods.out - periods.early[:, None])
     edges = crossing - found[:, 0]
     bins = np.diff(edges)
