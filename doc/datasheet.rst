@@ -317,22 +317,27 @@ on the channel with the extracted slice in its five positions:
 - A 22-period run of the channel at the codes a first model would choose gives the running
   delay (the creep of the mirror gate is taken as current drawn from the base), and each
   flip-flop's threshold against its out edge by a hit search inside ngspice. The falling
-  edges and the settling of therm come from the same run.
+  edges and the settling of therm come from the same run. A flip-flop whose search ends
+  with its nearest ones and zeros more than 6 ps apart is searched again, from that
+  bracket, in a second run of the same draw.
 - ``turnip_cal`` calibrates the fitted model in Verilator with random hits at 250 MHz. The
   channel then runs 17 periods at the chosen codes, and a hit search finds each of its
   five edges near the model's prediction.
 
+therm and hit_clk carry the input capacitance of the logic's first stage, from the kit's
+typical Liberty: a flip-flop's data pin on each therm bit and an inverter on hit_clk.
 Every deck of a run shares the same circuit lines, so the characterisation and the check
 see one mismatch draw. The check's cell 5 delay at code 145 matched the characterisation's
-within 0.15 ps in every run below, against 1.3 to 5.8 ps between different draws. The path
+within 0.17 ps in every run below, while the eight draws and the nominal one put that first
+edge anywhere from 338.9 to 350.9 ps at tt. The path
 jitter the model adds at each hit is the jitter bench's figure at that corner (1.02, 1.36 and
 0.94 ps), and is not drawn again for each sample.
 
-Bins are from the figures of ``make model-params`` on the tree of commit f2a9ea8 (tt,
-slow_cold and fast_hot, no mismatch) and of ``signoff sim signoff/turnip.toml trim --corner tt
---samples 8`` at commit 0873259 (seeds 1 to 8). The hand-set codes are 145, 116, 93 and 75,
-with code5 at 145 throughout. The table was printed by ``doc/trim_tables.py`` from those run
-folders. CI on a clean clone at commit 4249714 gave the same figures.
+Bins are from the figures of ``make model-params`` at commit d1bba7c (tt, slow_cold and
+fast_hot, no mismatch; the tree held changes to the documents only) and of ``signoff sim
+signoff/turnip.toml trim --corner tt --samples 8 -j 5`` at the same commit (seeds 1 to 8),
+the two run side by side. The hand-set codes are 145, 116, 93 and 75, with code5 at 145
+throughout. The table was printed by ``doc/trim_tables.py`` from those run folders.
 
 .. list-table::
    :header-rows: 1
@@ -345,88 +350,89 @@ folders. CI on a clean clone at commit 4249714 gave the same figures.
      - Model against channel (ps)
      - Cycles
    * - tt
-     - 42.4, 43.9, 41.1, 72.7
-     - 145, 111, 86, 66
-     - 50.9, 50.9, 50.2, 48.1
-     - 52.0, 49.3, 50.0, 48.7
-     - 0.98
+     - 42.4, 43.8, 40.0, 73.7
+     - 144, 111, 86, 66
+     - 49.5, 50.9, 49.1, 49.1
+     - 50.4, 49.2, 51.3, 47.2
+     - 1.69
      - 923262
    * - slow_cold
-     - 50.7, 47.7, 46.5, 56.5
-     - 142, 115, 92, 73
-     - 48.2, 48.4, 49.6, 51.1
-     - 48.8, 48.1, 49.3, 51.2
-     - 0.70
+     - 50.2, 48.3, 46.2, 57.0
+     - 141, 114, 92, 73
+     - 48.3, 47.1, 49.3, 51.5
+     - 48.9, 46.3, 49.7, 51.4
+     - 0.42
      - 923262
    * - fast_hot
-     - 44.5, 43.6, 41.5, 70.8
-     - 143, 112, 87, 67
-     - 48.9, 49.8, 49.9, 49.1
-     - 47.8, 50.2, 50.0, 48.9
-     - 0.56
+     - 43.3, 44.3, 40.8, 70.9
+     - 145, 112, 87, 67
+     - 50.3, 50.6, 49.2, 49.2
+     - 49.5, 50.4, 50.4, 48.4
+     - 0.75
      - 923262
    * - tt seed 1
-     - 53.6, 58.4, 24.7, 70.2
-     - 139, 113, 95, 68
-     - 51.1, 48.6, 49.0, 50.4
-     - 52.3, 47.8, 48.6, 51.1
-     - 0.77
+     - 53.5, 58.4, 22.5, 71.7
+     - 139, 114, 96, 68
+     - 49.4, 49.1, 48.0, 51.9
+     - 50.0, 48.6, 50.7, 50.3
+     - 1.91
      - 923811
    * - tt seed 2
-     - 39.7, 52.8, 39.0, 72.8
+     - 40.1, 52.0, 39.7, 72.5
      - 139, 107, 88, 66
-     - 47.5, 48.2, 52.6, 48.1
-     - 49.4, 46.6, 52.6, 48.2
-     - 2.05
+     - 47.9, 47.4, 53.3, 47.8
+     - 49.0, 46.7, 52.6, 48.4
+     - 1.06
      - 923957
    * - tt seed 3
-     - 39.1, 61.1, 35.3, 77.5
+     - 39.1, 60.1, 35.7, 77.5
      - 134, 102, 88, 65
-     - 48.9, 48.0, 51.2, 50.3
-     - 46.8, 47.6, 50.6, 50.6
-     - 2.52
+     - 48.9, 47.0, 51.7, 50.3
+     - 48.3, 47.7, 50.6, 50.8
+     - 0.77
      - 924393
    * - tt seed 4
-     - 36.4, 37.2, 28.2, 107.1
-     - 139, 103, 77, 53
-     - 51.3, 50.6, 52.0, 46.9
-     - 51.2, 52.5, 49.4, 48.4
-     - 1.67
+     - 35.9, 37.8, 27.4, 108.0
+     - 138, 103, 77, 53
+     - 49.3, 51.2, 51.2, 47.9
+     - 49.2, 51.2, 50.8, 48.2
+     - 0.62
      - 922857
    * - tt seed 5
-     - 50.1, 33.5, 42.6, 72.6
-     - 145, 118, 85, 66
-     - 46.7, 54.5, 49.6, 48.1
-     - 47.1, 54.6, 49.2, 47.9
-     - 0.34
+     - 50.8, 34.7, 42.6, 72.6
+     - 143, 115, 85, 66
+     - 49.9, 50.6, 49.5, 48.0
+     - 50.7, 48.1, 49.6, 48.3
+     - 1.92
      - 925312
    * - tt seed 6
-     - 29.4, 49.9, 31.6, 86.9
+     - 28.7, 50.5, 31.8, 86.7
      - 146, 104, 84, 61
-     - 50.9, 49.5, 48.8, 49.7
-     - 51.5, 49.6, 50.1, 49.9
-     - 1.80
+     - 50.3, 50.2, 48.9, 49.6
+     - 50.8, 49.2, 49.4, 50.1
+     - 0.77
      - 924993
    * - tt seed 7
-     - 41.7, 33.1, 66.7, 59.6
-     - 142, 109, 81, 71
-     - 49.8, 47.6, 50.6, 49.1
-     - 49.9, 48.2, 51.3, 47.6
-     - 1.26
+     - 43.1, 33.5, 67.4, 59.0
+     - 141, 109, 81, 71
+     - 49.9, 47.9, 51.3, 48.4
+     - 49.5, 47.8, 51.7, 48.4
+     - 0.54
      - 922867
    * - tt seed 8
-     - 27.4, 42.9, 35.7, 78.7
-     - 155, 111, 85, 65
-     - 48.3, 51.7, 45.1, 52.5
-     - 49.7, 52.3, 43.0, 52.3
-     - 1.51
+     - 27.5, 42.6, 34.1, 78.8
+     - 158, 112, 86, 64
+     - 50.7, 50.7, 48.6, 49.6
+     - 50.9, 50.9, 48.1, 50.0
+     - 0.22
      - 924286
 
-The worst calibrated bin is 4.9 ps from 50 ps on the model and 7.0 ps on the extracted
-channel (seed 8), against 12 and 18 ps. Model and channel edges agree within 0.98 ps at the
-three corners, against 3 ps, and within 2.52 ps over the eight seeds. The fit's largest
-residual is 0.86 ps (slow_cold), and the chosen codes keep at least 53 codes from either rail.
-Each run took 454 to 528 CPU s on the 8-core machine beside other runs.
+The worst calibrated bin is 3.3 ps from 50 ps on the model (seed 2) and 3.7 ps on the
+extracted channel (slow_cold), against 12 and 18 ps. Model and channel edges agree within
+1.69 ps at the three corners (tt), against 3 ps, and within 1.92 ps over the eight seeds. The
+fit's largest residual is 0.86 ps, and the chosen codes keep at least 53 codes from either
+rail. One run (seed 8) searched two flip-flops a second time. Each run took 493 to 593 CPU s
+on the 8-core machine beside the other runs.
 
 With the hand-set codes and no mismatch the extracted sweep reads bins of 45, 40, 45 and
 70 ps at tt, 50, 50, 45 and 55 ps at slow_cold and 45, 45, 40 and 70 ps at fast_hot, in 5 ps
@@ -436,8 +442,9 @@ A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,0
 ``make model-seeds`` calibrates 200 draws of the model at each corner, with mismatch drawn from
 the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
 sigmas) around the fitted sets in ``model/params``. Every one of the 600 draws ended in done,
-in at most 926,000 cycles. Figures from ``benches/logic/model_seeds.py`` run at each corner
-with one job on the tree of commit 2a211df (model figures):
+in at most 926,000 cycles. Figures from ``benches/logic/model_seeds.py --samples 200 --jobs 8``
+run at each corner on the parameter sets of ``make model-params`` at commit d1bba7c, as
+committed after it (model figures; the figures do not depend on the number of jobs):
 
 .. list-table::
    :header-rows: 1
@@ -447,19 +454,19 @@ with one job on the tree of commit 2a211df (model figures):
      - slow_cold
      - fast_hot
    * - Worst bin's error, 99th percentile (ps)
-     - 4.89
-     - 4.24
-     - 4.74
+     - 4.43
+     - 4.40
+     - 5.06
    * - Worst bin's error, largest of 200 (ps)
-     - 5.92
-     - 4.68
-     - 5.14
+     - 4.94
+     - 5.10
+     - 5.23
 
 Model parameters
 ----------------
 
-The fitted sets of the three corners are in ``model/params`` (``make model-params``, tree of
-commit f2a9ea8). Cells 1 to 4 fit over codes 36 to 160 and cell 5 over codes 120 to 230, so
+The fitted sets of the three corners are in ``model/params`` (``make model-params`` at commit
+d1bba7c). Cells 1 to 4 fit over codes 36 to 160 and cell 5 over codes 120 to 230, so
 cell 5's t0, Q and I0 trade against each other and only its delay over that range is meant.
 Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
 
@@ -481,27 +488,27 @@ Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
    * - I0, cell 1 (uA)
      - 24.1
      - 28.4
-     - 25.7
+     - 25.6
    * - Bit currents, cell 1, bits 0 to 7 (uA)
      - 0.273, 0.506, 1.01, 2.02, 4.05, 8.08, 16.1, 32.5
-     - 0.264, 0.499, 1.00, 2.00, 4.00, 7.98, 15.9, 32.1
+     - 0.264, 0.499, 0.999, 2.00, 4.00, 7.98, 15.9, 32.1
      - 0.286, 0.514, 1.03, 2.05, 4.09, 8.18, 16.4, 32.7
    * - Flip-flop offsets 1 to 5 at their reference delays (ps)
-     - -50.6, -54.4, -59.1, -62.6, -50.4
-     - -83.2, -91.1, -97.0, -103.7, -84.9
-     - -37.2, -40.2, -43.0, -45.8, -37.3
+     - -50.0, -53.8, -58.5, -61.1, -49.7
+     - -82.0, -89.5, -95.5, -102.0, -84.1
+     - -37.2, -39.5, -43.0, -45.0, -36.6
    * - Offset slope against delay
      - -0.09 to -0.11
      - -0.17
      - -0.06 to -0.07
    * - Falling edge, cells 1 to 4 and cell 5 (ps)
-     - 1008 to 1011, 1211
-     - 1146 to 1148, 1353
+     - 1006 to 1010, 1210
+     - 1145 to 1146, 1350
      - 941 to 944, 1144
    * - Hit to settled therm (ps)
-     - 321 to 357
-     - 520 to 634
-     - 238 to 255
+     - 324 to 360
+     - 524 to 642
+     - 240 to 258
    * - Path jitter (ps rms)
      - 1.02
      - 1.36

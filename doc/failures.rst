@@ -426,3 +426,21 @@ The planted DAC fault at slow_cold
    DAC. The characterisation now takes such an overlap, up to its 6 ps bracket limit, as the
    bracket, while the channel check keeps its 0.5 ps. In both cases signoff counted the row as
    not measured rather than failed, so the fault was not counted as caught.
+
+Flip-flop threshold far from its guess
+   On mismatch seed 8 at tt (``bash .ci/run`` at commit 422279e) flip-flop 1's threshold lay
+   7 to 16 ps from the first model's guess. Its four search hits, 2.5 ps doubled at each
+   step, ended with ones and zeros 9.43 ps apart, over the 6 ps limit, and both mismatch
+   rows counted as not measured. A flip-flop whose search ends wider than the limit is now
+   searched again in a second running transient of the same draw, four hits from the middle
+   of its bracket with a quarter of its width as the first step, and its threshold is taken
+   from the hits of both runs. On the same draw two flip-flops were searched again, the
+   widest bracket came to 2.39 ps and the agreement to 0.22 ps (trim bench at tt, seed 8, at
+   commit d1bba7c). Each run prints how many flip-flops it searched again.
+
+Kit flip-flops on therm in the trim decks
+   Kit flip-flops clocked through an inverter on hit_clk loaded therm in the trim decks at
+   commit 422279e. They raised a trim run from about 430 to 600 to 710 CPU s, and CI to
+   about 216 CPU minutes of runs, over its 200. The trim decks now load each therm bit and
+   hit_clk with the pin capacitance of the kit's typical Liberty; the sweep bench keeps the
+   flip-flops, as it checks the capture itself.

@@ -43,13 +43,13 @@ faults caught.
 | Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.282 ps/mV | fast_hot | met |
 | Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.36 ps rms | slow_cold | met |
 | Jitter stretch goal | at most 0.8 ps rms | 1.36 ps rms | slow_cold | missed, stretch |
-| Calibrated bins, model, every corner (trim_model_bins) | within 12 ps of 50 ps | 1.89 ps | tt | met |
-| The same, eight mismatch seeds (trim_model_bins_mismatch) | within 12 ps | 4.94 ps | seed 8 | met |
-| Calibrated bins stretch goal (model) | within 6 ps | 1.89 ps | tt | met, stretch |
+| Calibrated bins, model, every corner (trim_model_bins) | within 12 ps of 50 ps | 2.92 ps | slow_cold | met |
+| The same, eight mismatch seeds (trim_model_bins_mismatch) | within 12 ps | 3.27 ps | seed 2 | met |
+| Calibrated bins stretch goal (model) | within 6 ps | 2.92 ps | slow_cold | met, stretch |
 | Calibration length at 250 MHz hits (trim_cycles) | at most 1,048,576 cycles | 923,262 | all three | met |
-| Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 2.18 ps | fast_hot | met |
-| The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 7.00 ps | seed 8 | met |
-| Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 0.98 ps | tt | met |
+| Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 3.68 ps | slow_cold | met |
+| The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 3.27 ps | seed 2 | met |
+| Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 1.69 ps | tt | met |
 | Verilator bench of the calibration logic (logic_bench) | 0 failed checks | 0 of 16 cases | | met |
 | Icarus reset test (logic_reset) | 0 unknown outputs | 0 | | met |
 | Flow: hit clock period, derate (flow_period, flow_derate) | 1.6 ns, at least 5 % | 1.6 ns, 5 % | | met |
@@ -59,8 +59,8 @@ faults caught.
 | Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.18 ps | slow_cold | met |
 
 With the hand-set codes (145, 116, 93, 75) the sweep reads bins of 45, 40, 45 and 70 ps at tt,
-in 5 ps steps. Calibration moves the codes to 145, 111, 86 and 66 at tt and brings every bin
-within 2.2 ps of 50 ps on the extracted channel. The run caught all four planted faults: the
+in 5 ps steps. Calibration moves the codes to 144, 111, 86 and 66 at tt and brings every bin
+within 2.9 ps of 50 ps on the extracted channel. The run caught all four planted faults: the
 slice's DAC fault, the layout fault, the logic fault, and the channel's DAC fault (bit 5's
 switch on the bit 6 line), where calibration ended in cal_error with a model bin 61 to 69 ps
 off at the three corners. The run ends `SIGNOFF OPEN` on the power row alone.
