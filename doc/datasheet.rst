@@ -337,7 +337,8 @@ Bins are from the figures of ``make model-params`` at commit d1bba7c (tt, slow_c
 fast_hot, no mismatch; the tree held changes to the documents only) and of ``signoff sim
 signoff/turnip.toml trim --corner tt --samples 8 -j 5`` at the same commit (seeds 1 to 8),
 the two run side by side. The hand-set codes are 145, 116, 93 and 75, with code5 at 145
-throughout. The table was printed by ``doc/trim_tables.py`` from those run folders.
+throughout. The table was printed by ``doc/trim_tables.py`` from those run folders. CI on a
+clean clone at commit 91e1af7 printed the same figures in every run.
 
 .. list-table::
    :header-rows: 1
@@ -518,9 +519,9 @@ Bit 0 draws more than half of bit 1 because its one cascode is drawn at half wid
 fault wires bit 5's switch to the bit 6 line in the schematic and the layout alike. The trim
 bench then reads bit 5 at no current and bit 6 at 96 units, the search cannot reach the
 currents between, and calibration ended in cal_error with a model bin 61 to 69 ps off at the
-three corners (``bash .ci/run`` at commit 4249714). A bit 5 drawn at half its weight was tried first and is not
-caught: the DC sweep measures it, and calibration at tt moved cell 1 from code 145 to 161
-and ended with bins within 2.6 ps.
+three corners (``bash .ci/run`` at commits 4249714 and 91e1af7). A bit 5 drawn at half its
+weight was tried first and is not caught: the DC sweep measures it, and calibration at tt
+moved cell 1 from code 145 to 161 and ended with bins within 2.6 ps.
 
 Delay cell
 ----------
@@ -916,5 +917,5 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
-- The trim run costs 406 to 473 CPU s in CI, over the 400 s aimed at, and the flow 392 s,
-  over the 300 s aimed at.
+- The trim run costs 460 to 634 CPU s in CI at commit 91e1af7, over the 400 s aimed at,
+  and the flow 492 s, over the 300 s aimed at. CI's runs cost 196 CPU minutes of the 200.

@@ -219,8 +219,10 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        the calibration built, the trim bench characterises on the channel itself in about
        45 periods a run, and its planted fault stops after the model's calibration when that
        ends in cal_error. CI then costs about 173 CPU minutes (1863 s of wall time), under
-       the 200 set for this stage.
-     - run cost note; the CI runs at commits 7253651 and 4249714
+       the 200 set for this stage. With the logic's pin load on therm and hit_clk and a
+       second flip-flop search where the first ends wide, the runs cost 196 CPU minutes
+       (2309 s of wall time), with little to spare.
+     - run cost note; the CI runs at commits 7253651, 4249714 and 91e1af7
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

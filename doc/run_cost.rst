@@ -8,7 +8,7 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit 4249714, on the 8-core development
+Figures from ``bash .ci/run`` on a clean clone at commit 91e1af7, on the 8-core development
 machine with an empty HOME. CPU seconds are each run's own ``cpu_s`` (ngspice's analysis
 time, or the command's child processes for trim, logic, reset and flow).
 
@@ -21,79 +21,89 @@ time, or the command's child processes for trim, logic, reset and flow).
      - CPU s at fast_hot
      - CPU s
    * - sweep
-     - 822
-     - 701
-     - 884
-     - 2407
+     - 893
+     - 806
+     - 923
+     - 2622
    * - cell
+     - 503
+     - 493
      - 435
-     - 431
-     - 362
-     - 1227
+     - 1431
    * - jitter
-     - 35
-     - 45
-     - 38
-     - 117
-   * - trim, three corners
-     - 427
-     - 425
-     - 473
-     - 1325
-   * - trim, eight mismatch samples at tt
-     - 406 to 439
-     -
-     -
-     - 3342
-   * - logic and reset (no corners)
-     - 25
-     -
-     -
-     - 25
-   * - flow (no corners)
-     - 392
-     -
-     -
-     - 392
-   * - slice (slice.toml)
-     - 73
-     - 61
-     - 70
-     - 203
-   * - fault dac_bit2_on_bit3 (slice bench)
-     - 57
+     - 50
      - 59
-     - 51
-     - 168
+     - 39
+     - 148
+   * - trim, three corners
+     - 487
+     - 460
+     - 538
+     - 1485
+   * - trim, eight mismatch samples at tt
+     - 480 to 634
+     -
+     -
+     - 4122
+   * - logic and reset (no corners)
+     - 33
+     -
+     -
+     - 33
+   * - flow (no corners)
+     - 492
+     -
+     -
+     - 492
+   * - slice (slice.toml)
+     - 65
+     - 63
+     - 61
+     - 189
+   * - fault dac_bit2_on_bit3 (slice bench)
+     - 79
+     - 75
+     - 69
+     - 223
    * - fault dac_bit5_on_bit6 (trim bench)
-     - 267
-     - 242
-     - 310
-     - 819
+     - 326
+     - 272
+     - 382
+     - 980
    * - fault cal_therm4_ignored (logic bench)
-     - 31
+     - 32
      -
      -
-     - 31
+     - 32
 
-The runs add up to 10057 CPU s. The drawing and extraction of the slice (three times, the
-two layout-building faults included), DRC and LVS, three Verilator builds of about 60 s and
-the tests add about 300 s, so the run costs about 173 CPU minutes, inside the 200 CPU minutes
-set once the calibration is built. The trim bench takes 46 % of it, the sweep 23 % and the
-flow 4 %. The trim fault stops after the model's calibration, which ends in cal_error at every
-corner, so it costs a characterisation and no channel check. The whole of ``bash .ci/run``
-took 1863 s of wall time. A two-core machine should need about 90 minutes (an estimate, not
-a run), inside CI's 120.
+The runs add up to 11756 CPU s, about 196 CPU minutes, inside the 200 CPU minutes set once
+the calibration is built, with little to spare. The drawing and extraction of the slice
+(three times, the two layout-building faults included), DRC and LVS, three Verilator builds
+of about 60 s and the tests are not runs and add about 300 s more. The trim bench takes
+56 % of the runs' time (faults included), the sweep 22 % and the flow 4 %. Seed 8 searched
+two flip-flops a second time (634 CPU s against 480 to 524 s for the other seeds). The trim
+fault stops after the model's calibration, which ends in cal_error at every corner, so it
+costs a characterisation and no channel check. The whole of ``bash .ci/run`` took 2309 s of
+wall time. A two-core machine should need about 100 minutes (an estimate, not a run), inside
+CI's 120.
 
-The CI run before it, at commit c225d3b, cost about 192 CPU minutes for the same runs with
-the machine more loaded (trim runs of 493 to 551 CPU s at the mismatch samples), and failed:
-its trim fault stopped at slow_cold on a missing first edge (see the design failures).
+The same runs cost different CPU time from one CI run to the next: the sweep, cell and flow
+runs, unchanged since, took 4026 CPU s at commit 4249714 (then 173 CPU minutes in all) and
+4545 s here, about 13 % more, from the same script on the same machine. The trim
+runs took 406 to 473 CPU s each at 4249714, when the decks left therm and hit_clk unloaded.
+At commit 422279e, with kit flip-flops on them, trim runs took 600 to 710 CPU s, the runs
+about 216 CPU minutes, and the run failed on mismatch seed 8 (see the design failures,
+Flip-flop threshold far from its guess). The pin-capacitance load replaced the flip-flops.
 
-Where the trim run's time goes: the DC sweep of the bit currents (30 to 85 s, most points
-fall back to gmin stepping), five first edges from their operating points, a 22-period
-running channel with the flip-flops' threshold searches, and a 17-period check at the chosen
-codes. That is about 45 channel periods at 10 to 13 CPU s each. Characterisation on the
-channel rather than on lone slices keeps one mismatch draw for the fit and the check.
+Where the trim run's time goes (tt seed 1 and the fast_hot corner in the run above,
+ngspice's analysis time): the DC sweep of the bit currents (29 and 85 s; at fast_hot most points fall
+back to gmin stepping), five first edges from their operating points (44 s), a 22-period
+running channel with the flip-flops' threshold searches (231 and 226 s), and a 17-period
+check at the chosen codes (174 s). That is about 40 channel periods at 10 to 11 CPU s each.
+A DC iteration limit of 300 took the fast_hot sweep to 150 s against 101 s (deck of commit
+d1bba7c, beside one other run), and trials with a shunt conductance on every node or with no
+gmin stepping were stopped unfinished after more than 150 s. Characterisation on the channel rather
+than on lone slices keeps one mismatch draw for the fit and the check.
 
 Where the channel's time goes
 -----------------------------

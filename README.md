@@ -23,7 +23,7 @@ SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cel
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 4249714 (`signoff run` on
+Figures from `bash .ci/run` on a clean clone at commit 91e1af7 (`signoff run` on
 `signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
