@@ -39,15 +39,17 @@ xchannel phase_early phase_late hit ibias
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
 * THERM CAPTURE
-* therm and hit_clk carry the load of the logic's first stage: each therm bit a kit
-* dfrbp_1 data pin (1.55 fF) and hit_clk an inv_2 input (5.67 fF), the pin capacitance
-* of the kit's typical Liberty (6 % less at slow, 7 % more at fast). Kit flip-flops in
-* their place cost about 40 % more CPU a run at tt; the sweep bench keeps them.
-ccapture0 therm0 0 1.55f
-ccapture1 therm1 0 1.55f
-ccapture2 therm2 0 1.55f
-ccapture3 therm3 0 1.55f
-ccapture4 therm4 0 1.55f
-ccapture_clk hit_clk 0 5.67f
+* therm and hit_clk carry the input pins of the routed calibration logic (make flow):
+* each therm bit a kit buf_1, the hold buffer the flow puts first (2.26 fF), and hit_clk
+* the buf_16 at the root of its clock tree (17.05 fF), the pin capacitance of the kit's
+* typical Liberty (7 % less at slow, 8 % more at fast). The wire to the logic is in the
+* channel. Kit flip-flops in their place cost about 40 % more CPU a run at tt; the sweep
+* bench keeps flip-flops, as it checks the capture itself.
+ccapture0 therm0 0 2.26f
+ccapture1 therm1 0 2.26f
+ccapture2 therm2 0 2.26f
+ccapture3 therm3 0 2.26f
+ccapture4 therm4 0 2.26f
+ccapture_clk hit_clk 0 17.05f
 
 .option klu
