@@ -60,12 +60,19 @@ xchannel phase_early phase_late hit ibias
 + vdd_slice1 vdd_slice2 vdd_slice3 vdd_slice4 vdd_slice5 turnip_channel_split
 
 * THERM CAPTURE
-xcapture_clk capture_clk hit_clk vbench 0 sg13g2_inv_2
-xcapture0 q0 q0_n capture_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
-xcapture1 q1 q1_n capture_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
-xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
-xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
-xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
+* The routed logic's input cells and a falling-edge capture, as in the sweep
+xroot_clk root_clk hit_clk vbench 0 sg13g2_buf_16
+xcapture_clk capture_clk root_clk vbench 0 sg13g2_inv_2
+xhold0 d0 therm0 vbench 0 sg13g2_buf_1
+xhold1 d1 therm1 vbench 0 sg13g2_buf_1
+xhold2 d2 therm2 vbench 0 sg13g2_buf_1
+xhold3 d3 therm3 vbench 0 sg13g2_buf_1
+xhold4 d4 therm4 vbench 0 sg13g2_buf_1
+xcapture0 q0 q0_n capture_clk d0 vbench vbench 0 sg13g2_dfrbp_1
+xcapture1 q1 q1_n capture_clk d1 vbench vbench 0 sg13g2_dfrbp_1
+xcapture2 q2 q2_n capture_clk d2 vbench vbench 0 sg13g2_dfrbp_1
+xcapture3 q3 q3_n capture_clk d3 vbench vbench 0 sg13g2_dfrbp_1
+xcapture4 q4 q4_n capture_clk d4 vbench vbench 0 sg13g2_dfrbp_1
 
 .tran 10p {t_to}
 

@@ -63,15 +63,23 @@ xchannel phase_early phase_late hit ibias
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
 * THERM CAPTURE
-* Each therm bit drives the data input of a kit flip-flop that takes it on the
-* falling edge of hit_clk, as the calibration logic's first register does. The kit
-* has no falling-edge flip-flop, so a clock inverter drives the five.
-xcapture_clk capture_clk hit_clk vbench 0 sg13g2_inv_2
-xcapture0 q0 q0_n capture_clk therm0 vbench vbench 0 sg13g2_dfrbp_1
-xcapture1 q1 q1_n capture_clk therm1 vbench vbench 0 sg13g2_dfrbp_1
-xcapture2 q2 q2_n capture_clk therm2 vbench vbench 0 sg13g2_dfrbp_1
-xcapture3 q3 q3_n capture_clk therm3 vbench vbench 0 sg13g2_dfrbp_1
-xcapture4 q4 q4_n capture_clk therm4 vbench vbench 0 sg13g2_dfrbp_1
+* therm and hit_clk first meet the routed calibration logic's input cells (make flow):
+* a buf_1 hold buffer on each therm bit and a buf_16 at the root of the clock tree.
+* Behind them a kit flip-flop takes each bit on the falling edge of hit_clk, as the
+* logic's first register does. The kit has no falling-edge flip-flop, so a clock
+* inverter drives the five.
+xroot_clk root_clk hit_clk vbench 0 sg13g2_buf_16
+xcapture_clk capture_clk root_clk vbench 0 sg13g2_inv_2
+xhold0 d0 therm0 vbench 0 sg13g2_buf_1
+xhold1 d1 therm1 vbench 0 sg13g2_buf_1
+xhold2 d2 therm2 vbench 0 sg13g2_buf_1
+xhold3 d3 therm3 vbench 0 sg13g2_buf_1
+xhold4 d4 therm4 vbench 0 sg13g2_buf_1
+xcapture0 q0 q0_n capture_clk d0 vbench vbench 0 sg13g2_dfrbp_1
+xcapture1 q1 q1_n capture_clk d1 vbench vbench 0 sg13g2_dfrbp_1
+xcapture2 q2 q2_n capture_clk d2 vbench vbench 0 sg13g2_dfrbp_1
+xcapture3 q3 q3_n capture_clk d3 vbench vbench 0 sg13g2_dfrbp_1
+xcapture4 q4 q4_n capture_clk d4 vbench vbench 0 sg13g2_dfrbp_1
 
 * KLU solves the same equations 15 % faster here. On 14 periods of the channel at tt it
 * moved no cell's edge by 0.01 ps (commit 97bd42d). It breaks .noise, so only the

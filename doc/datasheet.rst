@@ -196,7 +196,9 @@ The channel sweep runs the whole channel with the hand-set codes (145, 116, 93, 
 while the hit slides 5 ps a cycle across a window that holds the five edges with 50 ps to
 spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear), so they
 are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
-hit_clk, as the calibration logic captures it.
+hit_clk, as the calibration logic captures it, behind the routed logic's input cells (a
+buf_1 on each therm bit, a buf_16 clock root on hit_clk) since commit 3fdc6fb; the figures
+below were made before that, with the flip-flops and their clock inverter alone.
 
 Figures from ``signoff sim signoff/turnip.toml sweep`` at commit 1cd9db8 (tt and slow_cold)
 and from ``signoff run signoff/turnip.toml`` at commit cd9482c (fast_hot, whose window did not
@@ -324,8 +326,9 @@ on the channel with the extracted slice in its five positions:
   channel then runs 17 periods at the chosen codes, and a hit search finds each of its
   five edges near the model's prediction.
 
-therm and hit_clk carry the input capacitance of the logic's first stage, from the kit's
-typical Liberty: a flip-flop's data pin on each therm bit and an inverter on hit_clk.
+therm and hit_clk carry the input pins of the routed calibration logic, from the kit's
+typical Liberty: the buf_1 hold buffer that the flow puts on each therm bit (2.26 fF) and
+the buf_16 at the root of its clock tree on hit_clk (17.05 fF).
 Every deck of a run shares the same circuit lines, so the characterisation and the check
 see one mismatch draw. The check's cell 5 delay at code 145 matched the characterisation's
 within 0.17 ps in every run below, while the eight draws and the nominal one put that first

@@ -444,3 +444,16 @@ Kit flip-flops on therm in the trim decks
    about 216 CPU minutes of runs, over its 200. The trim decks now load each therm bit and
    hit_clk with the pin capacitance of the kit's typical Liberty; the sweep bench keeps the
    flip-flops, as it checks the capture itself.
+
+The logic's input cells
+   The channel benches loaded therm with a flip-flop's data pin and hit_clk with an inv_2,
+   but the routed calibration logic puts a buf_1 hold buffer on each therm bit (2.26 fF
+   against 1.55 fF) and a buf_16 clock-tree root on hit_clk (17.05 fF against 5.67 fF).
+   The trim decks now carry those pins, and the sweep, power and edge benches put the two
+   cells in front of their capture flip-flops (commit 3fdc6fb and the one after it).
+
+A lone repeated search
+   The first trim runs with the routed loads stopped at mismatch seed 6: one flip-flop was
+   searched again alone, and ngspice takes a vector of one element as a scalar, which its
+   control block could not index. The search vectors now hold at least two places, and a
+   test checks the deck of a lone search.

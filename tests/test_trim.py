@@ -322,6 +322,11 @@ def test_running_control_pauses_before_every_hit():
     assert text.strip().splitlines()[-1].startswith("wrdata run.txt")
 
 
+def test_running_control_indexes_a_lone_search():
+    text = decks.running_control([400e-12, (0, 2, 0.0)], [decks.Search(-50e-12, 2e-12)], 1.2, "run.txt")
+    assert "let target = vector(2)" in text and "let target[0] = -5e-11" in text
+
+
 def test_running_control_needs_a_placed_first_hit():
     with pytest.raises(MeasureError, match="first period"):
         decks.running_control([(0, 0, 0.0)], [decks.Search(-50e-12, 2e-12)], 1.2, "run.txt")

@@ -158,7 +158,9 @@ def running_control(plan, searches, vdd, output):
         raise MeasureError("a running transient needs at least one period")
     if isinstance(plan[0], tuple):
         raise MeasureError("the first period has no period before it to place a search hit")
-    size = max(len(searches), 1)
+    # ngspice takes vector(1) as a scalar, which cannot be indexed, so a lone search
+    # still gets two places
+    size = max(len(searches), 2)
     stop = T_START + len(plan) * PERIOD + 0.2e-9
     lines = [f"let {name} = vector({size})" for name in ("target", "step", "low", "high",
                                                           "has_low", "has_high")]
