@@ -259,8 +259,10 @@ cycle about 100 ps after edge 1, and averages eight periods after eight from the
 point. It also gives the slowest 20 to 80 % edge of the phase nets at the cells and of the
 hit tree's leaves, against which the buffers and the tree are sized.
 
-Figures from ``make power`` (``signoff sim benches/power.toml power``) at commit cd9482c
-(extracted slice), in mW.
+Figures from ``make power`` (``signoff sim benches/power.toml power``) on the tree of commit
+96dcb07 (extracted slice, the routed logic's input cells on therm and hit_clk), in mW. At
+commit cd9482c, with an inv_2 on hit_clk, the hit tree took 0.291 mW at tt and its slowest
+leaf edge was 34.6 ps at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -282,25 +284,25 @@ Figures from ``make power`` (``signoff sim benches/power.toml power``) at commit
      - 0.033
      - 0.041
    * - Hit tree
-     - 0.291
-     - 0.227
-     - 0.374
+     - 0.301
+     - 0.236
+     - 0.389
    * - Slices 1 to 5, each
-     - 0.288 to 0.328
+     - 0.288 to 0.305
      - 0.227 to 0.241
      - 0.374 to 0.388
    * - Total
-     - 2.243
-     - 1.743
-     - 2.825
+     - 2.224
+     - 1.751
+     - 2.839
    * - Slowest phase-net edge (ps, budget 40 at slow_cold)
      - 25.9
-     - 35.9
-     - 21.3
+     - 35.7
+     - 21.2
    * - Slowest leaf edge (ps, budget 30 at slow_cold)
-     - 25.1
-     - 34.6
-     - 20.2
+     - 25.9
+     - 35.6
+     - 21.1
 
 The total differs from the sweep's figure because the hit stays at one place. Over half of
 what the phase buffers and the hit tree switch is their own drains and gates, and both are at

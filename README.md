@@ -37,7 +37,7 @@ faults caught.
 |---|---|---|---|---|
 | Monotone thermometer codes, all levels seen, typical (function_typical) | 0 errors | 0 | tt | met |
 | The same at every corner (function) | 0 errors | 0 | all three | met |
-| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.21 mW | tt | missed (pending, three attempts) |
+| Channel power, 625 MHz, a hit every cycle (power) | at most 2 mW | 2.22 mW | tt | missed (pending, three attempts) |
 | Delay-cell span above its minimum (cell_span) | at least 160 ps | 512 ps | tt | met |
 | Largest code step within that span (cell_step) | at most 6 ps | 2.05 ps | slow_cold | met |
 | Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.282 ps/mV | fast_hot | met |
