@@ -333,17 +333,15 @@ typical Liberty: the buf_1 hold buffer that the flow puts on each therm bit (2.2
 the buf_16 at the root of its clock tree on hit_clk (17.05 fF).
 Every deck of a run shares the same circuit lines, so the characterisation and the check
 see one mismatch draw. The check's cell 5 delay at code 145 matched the characterisation's
-within 0.17 ps in every run below, while the eight draws and the nominal one put that first
+within 0.19 ps in every run below, while the eight draws and the nominal one put that first
 edge anywhere from 338.9 to 350.9 ps at tt. The path
 jitter the model adds at each hit is the jitter bench's figure at that corner (1.02, 1.36 and
 0.94 ps), and is not drawn again for each sample.
 
-Bins are from the figures of ``make model-params`` at commit d1bba7c (tt, slow_cold and
-fast_hot, no mismatch; the tree held changes to the documents only) and of ``signoff sim
-signoff/turnip.toml trim --corner tt --samples 8 -j 5`` at the same commit (seeds 1 to 8),
-the two run side by side. The hand-set codes are 145, 116, 93 and 75, with code5 at 145
-throughout. The table was printed by ``doc/trim_tables.py`` from those run folders. CI on a
-clean clone at commit 91e1af7 printed the same figures in every run.
+Bins are from ``bash .ci/run`` on a clean clone at commit 0b47209 (the trim runs of
+``signoff run signoff/turnip.toml``: tt, slow_cold and fast_hot without mismatch, and seeds 1
+to 8 at tt). The hand-set codes are 145, 116, 93 and 75, with code5 at 145 throughout. The
+table was printed by ``doc/trim_tables.py`` from those run folders.
 
 .. list-table::
    :header-rows: 1
@@ -356,89 +354,89 @@ clean clone at commit 91e1af7 printed the same figures in every run.
      - Model against channel (ps)
      - Cycles
    * - tt
-     - 42.4, 43.8, 40.0, 73.7
-     - 144, 111, 86, 66
-     - 49.5, 50.9, 49.1, 49.1
-     - 50.4, 49.2, 51.3, 47.2
-     - 1.69
+     - 41.8, 43.7, 41.8, 71.3
+     - 146, 112, 87, 67
+     - 49.9, 49.9, 50.2, 49.8
+     - 50.1, 49.8, 49.8, 50.9
+     - 0.90
      - 923262
    * - slow_cold
-     - 50.2, 48.3, 46.2, 57.0
-     - 141, 114, 92, 73
-     - 48.3, 47.1, 49.3, 51.5
-     - 48.9, 46.3, 49.7, 51.4
-     - 0.42
+     - 50.3, 48.4, 46.8, 56.9
+     - 141, 114, 91, 73
+     - 48.3, 49.4, 47.8, 51.5
+     - 49.2, 49.1, 46.9, 51.8
+     - 0.98
      - 923262
    * - fast_hot
-     - 43.3, 44.3, 40.8, 70.9
-     - 145, 112, 87, 67
-     - 50.3, 50.6, 49.2, 49.2
-     - 49.5, 50.4, 50.4, 48.4
-     - 0.75
+     - 44.2, 43.7, 41.4, 70.3
+     - 144, 112, 87, 67
+     - 49.7, 50.0, 49.9, 48.6
+     - 49.0, 49.6, 50.4, 49.1
+     - 0.76
      - 923262
    * - tt seed 1
-     - 53.5, 58.4, 22.5, 71.7
-     - 139, 114, 96, 68
-     - 49.4, 49.1, 48.0, 51.9
-     - 50.0, 48.6, 50.7, 50.3
-     - 1.91
+     - 54.5, 58.3, 25.1, 70.0
+     - 138, 114, 95, 68
+     - 48.9, 50.1, 49.4, 50.1
+     - 49.7, 49.2, 49.3, 50.6
+     - 0.78
      - 923811
    * - tt seed 2
-     - 40.1, 52.0, 39.7, 72.5
+     - 41.6, 50.4, 38.9, 73.2
      - 139, 107, 88, 66
-     - 47.9, 47.4, 53.3, 47.8
-     - 49.0, 46.7, 52.6, 48.4
-     - 1.06
+     - 49.4, 45.8, 52.5, 48.6
+     - 48.5, 46.9, 52.3, 48.3
+     - 0.65
      - 923957
    * - tt seed 3
-     - 39.1, 60.1, 35.7, 77.5
-     - 134, 102, 88, 65
-     - 48.9, 47.0, 51.7, 50.3
-     - 48.3, 47.7, 50.6, 50.8
-     - 0.77
+     - 37.6, 62.0, 34.9, 76.2
+     - 136, 102, 88, 65
+     - 50.1, 48.8, 50.9, 48.9
+     - 50.8, 47.6, 50.4, 52.2
+     - 2.22
      - 924393
    * - tt seed 4
-     - 35.9, 37.8, 27.4, 108.0
-     - 138, 103, 77, 53
-     - 49.3, 51.2, 51.2, 47.9
-     - 49.2, 51.2, 50.8, 48.2
-     - 0.62
+     - 36.1, 39.9, 25.8, 106.9
+     - 139, 102, 78, 53
+     - 53.1, 49.0, 51.8, 46.8
+     - 54.3, 45.6, 53.7, 48.0
+     - 2.45
      - 922857
    * - tt seed 5
-     - 50.8, 34.7, 42.6, 72.6
-     - 143, 115, 85, 66
-     - 49.9, 50.6, 49.5, 48.0
-     - 50.7, 48.1, 49.6, 48.3
-     - 1.92
+     - 50.9, 33.1, 41.9, 72.0
+     - 145, 118, 86, 67
+     - 47.5, 52.1, 47.8, 50.6
+     - 47.5, 52.0, 48.5, 50.9
+     - 0.69
      - 925312
    * - tt seed 6
-     - 28.7, 50.5, 31.8, 86.7
-     - 146, 104, 84, 61
-     - 50.3, 50.2, 48.9, 49.6
-     - 50.8, 49.2, 49.4, 50.1
-     - 0.77
+     - 29.2, 49.4, 32.4, 86.2
+     - 147, 105, 84, 61
+     - 50.3, 51.0, 49.5, 49.1
+     - 51.4, 51.7, 48.5, 50.5
+     - 1.97
      - 924993
    * - tt seed 7
-     - 43.1, 33.5, 67.4, 59.0
-     - 141, 109, 81, 71
-     - 49.9, 47.9, 51.3, 48.4
-     - 49.5, 47.8, 51.7, 48.4
-     - 0.54
+     - 40.9, 34.9, 66.3, 59.3
+     - 142, 108, 81, 71
+     - 50.9, 47.3, 50.2, 48.8
+     - 52.8, 45.0, 51.6, 48.3
+     - 1.77
      - 922867
    * - tt seed 8
-     - 27.5, 42.6, 34.1, 78.8
-     - 158, 112, 86, 64
-     - 50.7, 50.7, 48.6, 49.6
-     - 50.9, 50.9, 48.1, 50.0
-     - 0.22
+     - 28.6, 42.7, 34.0, 79.0
+     - 155, 112, 86, 64
+     - 48.2, 50.8, 48.4, 49.7
+     - 48.3, 50.2, 48.6, 49.7
+     - 0.63
      - 924286
 
-The worst calibrated bin is 3.3 ps from 50 ps on the model (seed 2) and 3.7 ps on the
-extracted channel (slow_cold), against 12 and 18 ps. Model and channel edges agree within
-1.69 ps at the three corners (tt), against 3 ps, and within 1.92 ps over the eight seeds. The
-fit's largest residual is 0.86 ps, and the chosen codes keep at least 53 codes from either
-rail. One run (seed 8) searched two flip-flops a second time. Each run took 493 to 593 CPU s
-on the 8-core machine beside the other runs.
+The worst calibrated bin is 4.2 ps from 50 ps on the model (seed 2) and 5.0 ps on the
+extracted channel (seed 7), against 12 and 18 ps. Model and channel edges agree within
+0.98 ps at the three corners (slow_cold), against 3 ps, and within 2.45 ps over the eight
+seeds. The fit's largest residual is 0.86 ps, and the chosen codes keep at least 53 codes
+from either rail. Seed 6 searched one flip-flop a second time and seed 8 three. Each run
+took 478 to 651 CPU s on the 8-core machine beside the other runs.
 
 With the hand-set codes and no mismatch the extracted sweep reads bins of 45, 40, 45 and
 70 ps at tt, 50, 50, 45 and 55 ps at slow_cold and 45, 45, 40 and 70 ps at fast_hot, in 5 ps
@@ -449,8 +447,8 @@ A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,0
 the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
 sigmas) around the fitted sets in ``model/params``. Every one of the 600 draws ended in done,
 in at most 926,000 cycles. Figures from ``benches/logic/model_seeds.py --samples 200 --jobs 8``
-run at each corner on the parameter sets of ``make model-params`` at commit d1bba7c, as
-committed after it (model figures; the figures do not depend on the number of jobs):
+run at each corner on the parameter sets of ``make model-params`` at commit 3fdc6fb (model
+figures; the figures do not depend on the number of jobs):
 
 .. list-table::
    :header-rows: 1
@@ -460,19 +458,19 @@ committed after it (model figures; the figures do not depend on the number of jo
      - slow_cold
      - fast_hot
    * - Worst bin's error, 99th percentile (ps)
-     - 4.43
+     - 4.33
+     - 4.54
      - 4.40
-     - 5.06
    * - Worst bin's error, largest of 200 (ps)
-     - 4.94
-     - 5.10
-     - 5.23
+     - 4.72
+     - 5.99
+     - 5.21
 
 Model parameters
 ----------------
 
 The fitted sets of the three corners are in ``model/params`` (``make model-params`` at commit
-d1bba7c). Cells 1 to 4 fit over codes 36 to 160 and cell 5 over codes 120 to 230, so
+3fdc6fb). Cells 1 to 4 fit over codes 36 to 160 and cell 5 over codes 120 to 230, so
 cell 5's t0, Q and I0 trade against each other and only its delay over that range is meant.
 Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
 
@@ -494,27 +492,27 @@ Offsets are in hit-pin time and hold the hit tree's delay to the flip-flop.
    * - I0, cell 1 (uA)
      - 24.1
      - 28.4
-     - 25.6
+     - 25.7
    * - Bit currents, cell 1, bits 0 to 7 (uA)
      - 0.273, 0.506, 1.01, 2.02, 4.05, 8.08, 16.1, 32.5
      - 0.264, 0.499, 0.999, 2.00, 4.00, 7.98, 15.9, 32.1
      - 0.286, 0.514, 1.03, 2.05, 4.09, 8.18, 16.4, 32.7
    * - Flip-flop offsets 1 to 5 at their reference delays (ps)
-     - -50.0, -53.8, -58.5, -61.1, -49.7
-     - -82.0, -89.5, -95.5, -102.0, -84.1
-     - -37.2, -39.5, -43.0, -45.0, -36.6
+     - -49.2, -52.4, -56.9, -61.1, -47.5
+     - -79.1, -86.6, -93.2, -100.2, -81.8
+     - -36.1, -38.9, -41.8, -44.4, -35.4
    * - Offset slope against delay
      - -0.09 to -0.11
      - -0.17
      - -0.06 to -0.07
    * - Falling edge, cells 1 to 4 and cell 5 (ps)
-     - 1006 to 1010, 1210
-     - 1145 to 1146, 1350
-     - 941 to 944, 1144
+     - 1006 to 1009, 1207
+     - 1142 to 1144, 1349
+     - 940 to 943, 1142
    * - Hit to settled therm (ps)
-     - 324 to 360
-     - 524 to 642
-     - 240 to 258
+     - 327 to 364
+     - 528 to 643
+     - 243 to 261
    * - Path jitter (ps rms)
      - 1.02
      - 1.36
@@ -524,7 +522,7 @@ Bit 0 draws more than half of bit 1 because its one cascode is drawn at half wid
 fault wires bit 5's switch to the bit 6 line in the schematic and the layout alike. The trim
 bench then reads bit 5 at no current and bit 6 at 96 units, the search cannot reach the
 currents between, and calibration ended in cal_error with a model bin 61 to 69 ps off at the
-three corners (``bash .ci/run`` at commits 4249714 and 91e1af7). A bit 5 drawn at half its
+three corners (``bash .ci/run`` at commits 4249714, 91e1af7 and 0b47209). A bit 5 drawn at half its
 weight was tried first and is not caught: the DC sweep measures it, and calibration at tt
 moved cell 1 from code 145 to 161 and ended with bins within 2.6 ps.
 
@@ -922,5 +920,6 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
-- The trim run costs 460 to 634 CPU s in CI at commit 91e1af7, over the 400 s aimed at,
-  and the flow 492 s, over the 300 s aimed at. CI's runs cost 196 CPU minutes of the 200.
+- The trim run costs 478 to 651 CPU s in CI at commit 0b47209, over the 400 s aimed at,
+  and the flow 492 s, over the 300 s aimed at. CI's runs cost 206 CPU minutes there, over
+  the 200 set for them (196 at commit 91e1af7, before the routed logic's input cells).

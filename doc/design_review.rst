@@ -221,8 +221,9 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        ends in cal_error. CI then costs about 173 CPU minutes (1863 s of wall time), under
        the 200 set for this stage. With the logic's pin load on therm and hit_clk and a
        second flip-flop search where the first ends wide, the runs cost 196 CPU minutes
-       (2309 s of wall time), with little to spare.
-     - run cost note; the CI runs at commits 7253651, 4249714 and 91e1af7
+       (2309 s of wall time). With the routed logic's input cells on therm and hit_clk
+       they cost 206 CPU minutes (2359 s), over the 200; listed in the pending list.
+     - run cost note; the CI runs at commits 7253651, 4249714, 91e1af7 and 0b47209
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

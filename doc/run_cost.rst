@@ -8,7 +8,7 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit 91e1af7, on the 8-core development
+Figures from ``bash .ci/run`` on a clean clone at commit 0b47209, on the 8-core development
 machine with an empty HOME. CPU seconds are each run's own ``cpu_s`` (ngspice's analysis
 time, or the command's child processes for trim, logic, reset and flow).
 
@@ -21,81 +21,87 @@ time, or the command's child processes for trim, logic, reset and flow).
      - CPU s at fast_hot
      - CPU s
    * - sweep
-     - 893
-     - 806
-     - 923
-     - 2622
+     - 992
+     - 889
+     - 1050
+     - 2931
    * - cell
      - 503
-     - 493
-     - 435
-     - 1431
+     - 481
+     - 443
+     - 1427
    * - jitter
-     - 50
-     - 59
-     - 39
-     - 148
+     - 46
+     - 58
+     - 37
+     - 141
    * - trim, three corners
-     - 487
-     - 460
-     - 538
-     - 1485
+     - 511
+     - 478
+     - 571
+     - 1560
    * - trim, eight mismatch samples at tt
-     - 480 to 634
+     - 495 to 651
      -
      -
-     - 4122
+     - 4287
    * - logic and reset (no corners)
-     - 33
+     - 34
      -
      -
-     - 33
+     - 34
    * - flow (no corners)
      - 492
      -
      -
      - 492
    * - slice (slice.toml)
-     - 65
-     - 63
-     - 61
-     - 189
+     - 76
+     - 74
+     - 68
+     - 218
    * - fault dac_bit2_on_bit3 (slice bench)
-     - 79
-     - 75
+     - 66
      - 69
-     - 223
+     - 68
+     - 203
    * - fault dac_bit5_on_bit6 (trim bench)
-     - 326
-     - 272
-     - 382
-     - 980
+     - 341
+     - 319
+     - 400
+     - 1060
    * - fault cal_therm4_ignored (logic bench)
      - 32
      -
      -
      - 32
 
-The runs add up to 11756 CPU s, about 196 CPU minutes, inside the 200 CPU minutes set once
-the calibration is built, with little to spare. The drawing and extraction of the slice
-(three times, the two layout-building faults included), DRC and LVS, three Verilator builds
-of about 60 s and the tests are not runs and add about 300 s more. The trim bench takes
-56 % of the runs' time (faults included), the sweep 22 % and the flow 4 %. Seed 8 searched
-two flip-flops a second time (634 CPU s against 480 to 524 s for the other seeds). The trim
-fault stops after the model's calibration, which ends in cal_error at every corner, so it
-costs a characterisation and no channel check. The whole of ``bash .ci/run`` took 2309 s of
-wall time. A two-core machine should need about 100 minutes (an estimate, not a run), inside
-CI's 120.
+The runs add up to 12386 CPU s, about 206 CPU minutes, over the 200 CPU minutes set once the
+calibration is built. This is not met and is written down here and in ``signoff/pending``.
+The drawing and extraction of the slice (three times, the two layout-building faults
+included), DRC and LVS, three Verilator builds of about 60 s and the tests are not runs and
+add about 300 s more. The trim bench takes 56 % of the runs' time (faults included), the
+sweep 24 % and the flow 4 %. Seed 6 searched one flip-flop a second time and seed 8 three
+(577 and 651 CPU s, against 495 to 521 s for the other seeds). The trim fault stops after
+the model's calibration, which ends in cal_error at every corner, so it costs a
+characterisation and no channel check. The whole of ``bash .ci/run`` took 2359 s of wall
+time. A two-core machine should need about 105 minutes (an estimate, not a run), inside CI's
+120.
 
-The same runs cost different CPU time from one CI run to the next: the sweep, cell and flow
-runs, unchanged since, took 4026 CPU s at commit 4249714 (then 173 CPU minutes in all) and
-4545 s here, about 13 % more, from the same script on the same machine. The trim
-runs took 406 to 473 CPU s each at 4249714, when the decks left therm and hit_clk unloaded.
-At commit 422279e, with kit flip-flops on them, trim runs took 600 to 710 CPU s, the runs
-about 216 CPU minutes, and the run failed on mismatch seed 8 (see the design failures,
-Flip-flop threshold far from its guess). The pin-capacitance load replaced the flip-flops.
+The CI run at commit 91e1af7 cost 11756 CPU s (196 CPU minutes) and the one at 75f6386,
+the same benches, 11542 s. Since then the benches carry the routed logic's input cells: a
+buf_1 on each therm bit and a buf_16 clock root on hit_clk, in front of the sweep's capture
+flip-flops and as pin loads in the trim decks. The sweep took 2931 CPU s against 2622 s,
+and the trim runs 495 to 651 s against 480 to 634 s. The same unchanged runs also cost
+different CPU time from one CI run to the next: the sweep, cell and flow runs took 4026 CPU
+s at commit 4249714 (then 173 CPU minutes in all) and 4545 s at 91e1af7, about 13 % more,
+from the same script on the same machine. The trim runs took 406 to 473 CPU s each at
+4249714, when the decks left therm and hit_clk unloaded. At commit 422279e, with kit
+flip-flops on them, trim runs took 600 to 710 CPU s, the runs about 216 CPU minutes, and the
+run failed on mismatch seed 8 (see the design failures, Flip-flop threshold far from its
+guess). The pin-capacitance load replaced the flip-flops.
 
-Where the trim run's time goes (tt seed 1 and the fast_hot corner in the run above,
+Where the trim run's time goes (tt seed 1 and the fast_hot corner in the CI run at 91e1af7,
 ngspice's analysis time): the DC sweep of the bit currents (29 and 85 s; at fast_hot most points fall
 back to gmin stepping), five first edges from their operating points (44 s), a 22-period
 running channel with the flip-flops' threshold searches (231 and 226 s), and a 17-period

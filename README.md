@@ -23,7 +23,7 @@ SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cel
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 91e1af7 (`signoff run` on
+Figures from `bash .ci/run` on a clean clone at commit 0b47209 (`signoff run` on
 `signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
@@ -43,13 +43,13 @@ faults caught.
 | Cell 4 delay against supply, calibrated window (cell_supply) | at most 0.4 ps/mV | 0.282 ps/mV | fast_hot | met |
 | Added jitter on the latest sub-phase (jitter) | at most 1.5 ps rms | 1.36 ps rms | slow_cold | met |
 | Jitter stretch goal | at most 0.8 ps rms | 1.36 ps rms | slow_cold | missed, stretch |
-| Calibrated bins, model, every corner (trim_model_bins) | within 12 ps of 50 ps | 2.92 ps | slow_cold | met |
-| The same, eight mismatch seeds (trim_model_bins_mismatch) | within 12 ps | 3.27 ps | seed 2 | met |
-| Calibrated bins stretch goal (model) | within 6 ps | 2.92 ps | slow_cold | met, stretch |
+| Calibrated bins, model, every corner (trim_model_bins) | within 12 ps of 50 ps | 2.24 ps | slow_cold | met |
+| The same, eight mismatch seeds (trim_model_bins_mismatch) | within 12 ps | 4.24 ps | seed 2 | met |
+| Calibrated bins stretch goal (model) | within 6 ps | 2.24 ps | slow_cold | met, stretch |
 | Calibration length at 250 MHz hits (trim_cycles) | at most 1,048,576 cycles | 923,262 | all three | met |
-| Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 3.68 ps | slow_cold | met |
-| The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 3.27 ps | seed 2 | met |
-| Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 1.69 ps | tt | met |
+| Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 3.10 ps | slow_cold | met |
+| The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 5.03 ps | seed 7 | met |
+| Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 0.98 ps | slow_cold | met |
 | Verilator bench of the calibration logic (logic_bench) | 0 failed checks | 0 of 16 cases | | met |
 | Icarus reset test (logic_reset) | 0 unknown outputs | 0 | | met |
 | Flow: hit clock period, derate (flow_period, flow_derate) | 1.6 ns, at least 5 % | 1.6 ns, 5 % | | met |
@@ -58,9 +58,9 @@ faults caught.
 | Drawn slice alone, span (slice_span) | at least 160 ps | 511 ps | tt | met |
 | Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.18 ps | slow_cold | met |
 
-With the hand-set codes (145, 116, 93, 75) the sweep reads bins of 45, 40, 45 and 70 ps at tt,
-in 5 ps steps. Calibration moves the codes to 144, 111, 86 and 66 at tt and brings every bin
-within 2.9 ps of 50 ps on the extracted channel. The run caught all four planted faults: the
+With the hand-set codes (145, 116, 93, 75) the sweep reads bins of 40, 45, 40 and 75 ps at tt,
+in 5 ps steps. Calibration moves the codes to 146, 112, 87 and 67 at tt and brings every bin
+within 0.9 ps of 50 ps on the extracted channel. The run caught all four planted faults: the
 slice's DAC fault, the layout fault, the logic fault, and the channel's DAC fault (bit 5's
 switch on the bit 6 line), where calibration ended in cal_error with a model bin 61 to 69 ps
 off at the three corners. The run ends `SIGNOFF OPEN` on the power row alone.
