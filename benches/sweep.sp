@@ -62,24 +62,19 @@ xchannel phase_early phase_late hit ibias
 + code5_0 code5_1 code5_2 code5_3 code5_4 code5_5 code5_6 code5_7
 + therm0 therm1 therm2 therm3 therm4 hit_clk vdd 0 turnip_channel
 
-* THERM CAPTURE
-* therm and hit_clk first meet the routed calibration logic's input cells (make flow):
-* a buf_1 hold buffer on each therm bit and a buf_16 at the root of the clock tree.
-* Behind them a kit flip-flop takes each bit on the falling edge of hit_clk, as the
-* logic's first register does. The kit has no falling-edge flip-flop, so a clock
-* inverter drives the five.
+* LOGIC INPUT CELLS
+* therm and hit_clk meet the routed calibration logic's input cells (make flow): a buf_1
+* hold buffer on each therm bit and a buf_16 at the root of the clock tree. The post reads
+* therm at these pins, and the logic's falling-edge register behind the cells is timed by
+* the flow, so no flip-flop is simulated here. Kit flip-flops behind the cells changed no
+* bin and no power figure, and cost 21 % of the run at tt (signoff sim sweep at tt on the
+* tree of commit 28d18b9, 713 against 561 CPU s).
 xroot_clk root_clk hit_clk vbench 0 sg13g2_buf_16
-xcapture_clk capture_clk root_clk vbench 0 sg13g2_inv_2
 xhold0 d0 therm0 vbench 0 sg13g2_buf_1
 xhold1 d1 therm1 vbench 0 sg13g2_buf_1
 xhold2 d2 therm2 vbench 0 sg13g2_buf_1
 xhold3 d3 therm3 vbench 0 sg13g2_buf_1
 xhold4 d4 therm4 vbench 0 sg13g2_buf_1
-xcapture0 q0 q0_n capture_clk d0 vbench vbench 0 sg13g2_dfrbp_1
-xcapture1 q1 q1_n capture_clk d1 vbench vbench 0 sg13g2_dfrbp_1
-xcapture2 q2 q2_n capture_clk d2 vbench vbench 0 sg13g2_dfrbp_1
-xcapture3 q3 q3_n capture_clk d3 vbench vbench 0 sg13g2_dfrbp_1
-xcapture4 q4 q4_n capture_clk d4 vbench vbench 0 sg13g2_dfrbp_1
 
 * KLU solves the same equations 15 % faster here. On 14 periods of the channel at tt it
 * moved no cell's edge by 0.01 ps (commit 97bd42d). It breaks .noise, so only the
