@@ -23,7 +23,7 @@ SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cel
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 0b47209 (`signoff run` on
+Figures from `bash .ci/run` on a clean clone at commit 78f9db4 (`signoff run` on
 `signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
@@ -81,11 +81,13 @@ the figures and the five bin edges and writes the plot whether or not a row is m
 status is non-zero when `signoff sim` reported a missed row or a failed run, or when a figure
 could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 
-`.ci/run` ends in the test command `make check`, which runs the measurement tests (pytest),
+`.ci/run` runs the test command `make check`, which runs the measurement tests (pytest),
 draws and extracts the slice (`make extract`, with Magic), builds the Verilator bench of the
 calibration logic (`make logic-build`), then runs `signoff run` on each configuration in
-`signoff/` and prints `signoff/pending`. It needs Verilator, Icarus Verilog, Yosys, OpenROAD
-and the OpenROAD flow scripts (`FLOW_HOME`) as installed on the machine.
+`signoff/` and prints `signoff/pending`. It then prints the CPU seconds of every run, bench
+by bench, and their sum (146 CPU minutes at commit 78f9db4, against a ceiling of 200). It
+needs Verilator, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (`FLOW_HOME`)
+as installed on the machine.
 
 The calibration has its own targets. `make trim CORNER=tt` runs one trim run (the channel
 characterised, the model fitted, calibrated in Verilator and checked on the channel), `make
@@ -115,7 +117,7 @@ with its reason.
 | `model/` | The real-number SystemVerilog model of the channel and its fitted parameters at the three corners |
 | `flow/` | The script and settings that take `turnip_cal` through the stock OpenROAD flow and time it |
 | `mk/` | Make targets of the logic, flow and trim benches, included by the Makefile |
-| `turnip/` | The measurement package (sweep, cell and jitter analysis, netlist device count), the trim bench's characterisation, fit and edge search, and the folding of the extracted slice's parallel fingers |
+| `turnip/` | The measurement package (sweep, cell and jitter analysis, netlist device count), the trim bench's characterisation, fit and edge search, the folding of the extracted slice's parallel fingers, and the sum of the runs' CPU seconds |
 | `tests/` | pytest tests of the measurements, their cases, and planted faults |
 | `signoff/` | The sign-off configurations of the channel and the drawn slice, the locked limits and the pending list |
 | `doc/` | Datasheet, design review, design failures, crossed corners, run cost, plots and their generators |
