@@ -195,14 +195,11 @@ Channel performance
 The channel sweep runs the whole channel with the hand-set codes (145, 116, 93, 75 and 145)
 while the hit slides 5 ps a cycle across a window that holds the five edges with 50 ps to
 spare. Bins are counted per cell (hits with that cell's bit set and therm4 clear), so they
-are quantised to the 5 ps step. therm is captured by kit flip-flops on the falling edge of
-hit_clk, as the calibration logic captures it, behind the routed logic's input cells (a
-buf_1 on each therm bit, a buf_16 clock root on hit_clk) since commit 3fdc6fb; the figures
-below were made before that, with the flip-flops and their clock inverter alone.
+are quantised to the 5 ps step. therm is read at the routed logic's input cells (a buf_1 on
+each therm bit and a buf_16 clock root on hit_clk), whose falling-edge register the flow
+times.
 
-Figures from ``signoff sim signoff/turnip.toml sweep`` at commit 1cd9db8 (tt and slow_cold)
-and from ``signoff run signoff/turnip.toml`` at commit cd9482c (fast_hot, whose window did not
-move since), extracted slice.
+Figures from ``bash .ci/run`` on a clean clone at commit 78f9db4, extracted slice.
 
 .. list-table::
    :header-rows: 1
@@ -216,39 +213,43 @@ move since), extracted slice.
      - 0
      - 0
    * - Bin 1 (ps)
+     - 40.0
      - 45.0
-     - 50.0
      - 45.0
    * - Bin 2 (ps)
-     - 40.0
+     - 45.0
      - 50.0
      - 45.0
    * - Bin 3 (ps)
-     - 45.0
-     - 45.0
+     - 40.0
+     - 50.0
      - 40.0
    * - Bin 4 (ps)
-     - 70.0
+     - 75.0
      - 55.0
      - 70.0
    * - Power, a hit every cycle (mW, limit 2 at tt)
-     - 2.21
-     - 1.74
-     - 2.83
+     - 2.22
+     - 1.75
+     - 2.84
    * - Latest therm crossing after the hit pin (ps)
-     - 503.6
-     - 891.5
-     - 333.5
+     - 505.9
+     - 1001.1
+     - 302.9
    * - CPU s
-     - 925.2
-     - 839.3
-     - 1090.8
+     - 615.7
+     - 549.7
+     - 646.2
 
 .. image:: sweep_codes_tt.png
 
+The code against the hit's offset at tt, drawn by ``benches/sweep_post.py --plot`` from the
+sweep of ``bash .ci/run`` at commit 78f9db4. The five edges sit at 401.5, 441.5, 486.4,
+526.4 and 601.3 ps.
+
 The hand-set codes are one group for the three corners. The drawn slice spreads bins 1 to 3
 about 1.1 times wider at slow_cold than at fast_hot, while edges 1 and 5 stay 200 ps apart,
-so the codes give bins of 40 to 50 ps and a last bin of 55 to 70 ps. Calibration is what
+so the codes give bins of 40 to 50 ps and a last bin of 55 to 75 ps. Calibration is what
 brings every bin to 50 ps.
 
 Power by block
@@ -920,6 +921,6 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
-- The trim run costs 478 to 651 CPU s in CI at commit 0b47209, over the 400 s aimed at,
-  and the flow 492 s, over the 300 s aimed at. CI's runs cost 206 CPU minutes there, over
-  the 200 set for them (196 at commit 91e1af7, before the routed logic's input cells).
+- The trim run costs 363 to 524 CPU s in CI at commit 78f9db4 and the flow 326 s. The
+  same decks cost 478 to 651 s and 492 s in the CI run at commit 0b47209, over the 400 and
+  300 s aimed at (see the run cost note).

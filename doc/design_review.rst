@@ -191,8 +191,10 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        flops decide on, while the logic registers it on the falling edge.
      - moderate
      - The capture flip-flops are clocked through a kit inverter on hit_clk, as a synthesised
-       falling-edge register is.
-     - sweep bench
+       falling-edge register is. Since the routed logic's input cells stand in front of
+       them, the sweep ends at those cells and reads therm there, and the flow times the
+       falling-edge register behind them.
+     - sweep bench; flow_setup and flow_hold
    * - C6
      - Dummy cells and bench loads with iin tied low take less charge from the phase net
        than running cells.
@@ -222,8 +224,11 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
        the 200 set for this stage. With the logic's pin load on therm and hit_clk and a
        second flip-flop search where the first ends wide, the runs cost 196 CPU minutes
        (2309 s of wall time). With the routed logic's input cells on therm and hit_clk
-       they cost 206 CPU minutes (2359 s), over the 200; listed in the pending list.
-     - run cost note; the CI runs at commits 7253651, 4249714, 91e1af7 and 0b47209
+       they cost 206 CPU minutes (2359 s), over the 200. The sweep then ended at the
+       logic's input cells, without the flip-flops behind them, and CI cost 146 CPU
+       minutes (1722 s). The same unchanged decks took 1.2 to 1.95 times more CPU in the run
+       at 0b47209 than in this one, so CI prints its own sum on every run.
+     - run cost note; the CI runs at commits 7253651, 4249714, 91e1af7, 0b47209 and 78f9db4
    * - C9
      - ``make sweep`` on a fresh clone ran 17 minutes and stopped before printing the edges,
        because a missed row made ``signoff sim`` exit non-zero, and the plot needed a

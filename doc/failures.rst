@@ -452,6 +452,16 @@ The logic's input cells
    The trim decks now carry those pins, and the sweep, power and edge benches put the two
    cells in front of their capture flip-flops (commit 3fdc6fb and the one after it).
 
+Flip-flops behind the input cells in the sweep
+   The sweep kept kit flip-flops and their clock inverter behind the logic's input cells,
+   on the reasoning that it checks the capture. Its post reads therm at the cells' pins and
+   never the flip-flops' outputs, and with the buffers between them the flip-flops loaded
+   nothing the sweep measures. Without them the sweep at tt took 561 against 713 CPU s,
+   moved no bin by more than 0.01 ps and the power by less than 0.0001 mW (``signoff sim
+   sweep`` at tt, on the tree of commit 28d18b9, both runs side by side). The sweep now ends
+   at the input cells, and the falling-edge register behind them is timed by the flow. CI
+   had cost 206 CPU minutes of runs at commit 0b47209, over its 200.
+
 A lone repeated search
    The first trim runs with the routed loads stopped at mismatch seed 6: one flip-flop was
    searched again alone, and ngspice takes a vector of one element as a scalar, which its

@@ -8,9 +8,12 @@ simulation's ``cpu_s`` (ngspice's analysis time) and every other tool's time, so
 two-core machine still finishes inside CI's 120 minutes. Every bench prints its own ``cpu_s``
 and ``devices``.
 
-Figures from ``bash .ci/run`` on a clean clone at commit 0b47209, on the 8-core development
-machine with an empty HOME. CPU seconds are each run's own ``cpu_s`` (ngspice's analysis
-time, or the command's child processes for trim, logic, reset and flow).
+Figures from ``bash .ci/run`` on a clean clone at commit 78f9db4, on the 8-core development
+machine with an empty HOME, beside those of the CI run at commit 0b47209. CPU seconds are
+each run's own ``cpu_s`` (ngspice's analysis time, or the command's child processes for
+trim, logic, reset and flow). Since commit 78f9db4 the sweep ends at the routed logic's input
+cells, without the kit flip-flops that stood behind them. Every other deck is the same in
+both runs. ``.ci/run`` now ends by printing these sums (``python3 -m turnip.run_cost``).
 
 .. list-table::
    :header-rows: 1
@@ -19,87 +22,111 @@ time, or the command's child processes for trim, logic, reset and flow).
      - CPU s at tt
      - CPU s at slow_cold
      - CPU s at fast_hot
-     - CPU s
+     - CPU s at 78f9db4
+     - CPU s at 0b47209
    * - sweep
-     - 992
-     - 889
-     - 1050
+     - 616
+     - 550
+     - 646
+     - 1812
      - 2931
    * - cell
-     - 503
-     - 481
-     - 443
+     - 394
+     - 372
+     - 342
+     - 1108
      - 1427
    * - jitter
-     - 46
-     - 58
-     - 37
+     - 36
+     - 45
+     - 25
+     - 106
      - 141
    * - trim, three corners
-     - 511
-     - 478
-     - 571
+     - 405
+     - 381
+     - 428
+     - 1214
      - 1560
    * - trim, eight mismatch samples at tt
-     - 495 to 651
+     - 363 to 524
      -
      -
+     - 3245
      - 4287
    * - logic and reset (no corners)
-     - 34
+     - 25
      -
      -
+     - 25
      - 34
    * - flow (no corners)
-     - 492
+     - 326
      -
      -
+     - 326
      - 492
    * - slice (slice.toml)
-     - 76
-     - 74
-     - 68
+     - 64
+     - 60
+     - 58
+     - 182
      - 218
    * - fault dac_bit2_on_bit3 (slice bench)
-     - 66
-     - 69
-     - 68
+     - 58
+     - 54
+     - 56
+     - 168
      - 203
    * - fault dac_bit5_on_bit6 (trim bench)
-     - 341
-     - 319
-     - 400
+     - 176
+     - 163
+     - 206
+     - 544
      - 1060
    * - fault cal_therm4_ignored (logic bench)
-     - 32
+     - 22
      -
      -
+     - 22
      - 32
 
-The runs add up to 12386 CPU s, about 206 CPU minutes, over the 200 CPU minutes set once the
-calibration is built. This is not met and is written down here and in ``signoff/pending``.
-The drawing and extraction of the slice (three times, the two layout-building faults
-included), DRC and LVS, three Verilator builds of about 60 s and the tests are not runs and
-add about 300 s more. The trim bench takes 56 % of the runs' time (faults included), the
-sweep 24 % and the flow 4 %. Seed 6 searched one flip-flop a second time and seed 8 three
-(577 and 651 CPU s, against 495 to 521 s for the other seeds). The trim fault stops after
-the model's calibration, which ends in cal_error at every corner, so it costs a
-characterisation and no channel check. The whole of ``bash .ci/run`` took 2359 s of wall
-time. A two-core machine should need about 105 minutes (an estimate, not a run), inside CI's
-120.
+At commit 78f9db4 the runs add up to 8752 CPU s, about 146 CPU minutes, under the 200 CPU
+minutes set once the calibration is built, and the whole of ``bash .ci/run`` took 1722 s of
+wall time. The drawing and extraction of the slice (three times, the two layout-building
+faults included), DRC and LVS, three Verilator builds of about 60 s and the tests are not
+runs and add about 300 s more. The trim bench takes 57 % of the runs' time (faults
+included), the sweep 21 % and the flow 4 %. Seed 6 searched one flip-flop a second time and
+seed 8 three (460 and 524 CPU s, against 363 to 387 s for the other seeds). The trim fault
+stops after the model's calibration, which ends in cal_error at every corner, so it costs a
+characterisation and no channel check. A two-core machine should need about 80 minutes (an
+estimate, not a run), inside CI's 120.
+
+The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
+713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
+0.01 ps and the same power. The rest of the fall from 206 minutes is the machine. The
+unchanged decks took 1.2 to 1.95 times more CPU in the CI run at commit 0b47209 than at
+78f9db4 (the trim runs 1.3 times, the flow 1.5 times, the trim fault almost 2 times). On
+this machine one trim run at fast_hot took 380 CPU s alone (commit 28d18b9), against 571 s
+in the CI run at 0b47209 and 428 s in the one at 78f9db4, and the flow took 232 s alone.
+Eight copies of the trim's flip-flop deck run side by side took 138 to 149 CPU s each, so
+the spread does not come from the runs sharing the machine's eight cores, and CI's
+parallelism is left as it is. At the load of the CI run at 0b47209, the runs of 78f9db4
+would come to about 196 CPU minutes (that run's figures with the sweep 21 % lower, an
+estimate), so the margin under the ceiling rests on the machine as much as on the decks.
 
 The CI run at commit 91e1af7 cost 11756 CPU s (196 CPU minutes) and the one at 75f6386,
-the same benches, 11542 s. Since then the benches carry the routed logic's input cells: a
-buf_1 on each therm bit and a buf_16 clock root on hit_clk, in front of the sweep's capture
-flip-flops and as pin loads in the trim decks. The sweep took 2931 CPU s against 2622 s,
-and the trim runs 495 to 651 s against 480 to 634 s. The same unchanged runs also cost
-different CPU time from one CI run to the next: the sweep, cell and flow runs took 4026 CPU
-s at commit 4249714 (then 173 CPU minutes in all) and 4545 s at 91e1af7, about 13 % more,
-from the same script on the same machine. The trim runs took 406 to 473 CPU s each at
-4249714, when the decks left therm and hit_clk unloaded. At commit 422279e, with kit
-flip-flops on them, trim runs took 600 to 710 CPU s, the runs about 216 CPU minutes, and the
-run failed on mismatch seed 8 (see the design failures, Flip-flop threshold far from its
-guess). The pin-capacitance load replaced the flip-flops.
+the same benches, 11542 s. The CI run at 0b47209 cost 12386 s (206 CPU minutes), over the
+200, after the benches took the routed logic's input cells: a buf_1 on each therm bit and a
+buf_16 clock root on hit_clk, in front of the sweep's capture flip-flops and as pin loads in
+the trim decks. The sweep took 2931 CPU s there against 2622 s, and the trim runs 495 to 651
+s against 480 to 634 s. The sweep, cell and flow runs took 4026 CPU s at commit 4249714
+(then 173 CPU minutes in all) and 4545 s at 91e1af7, about 13 % more, from the same script
+on the same machine. The trim runs took 406 to 473 CPU s each at 4249714, when the decks
+left therm and hit_clk unloaded. At commit 422279e, with kit flip-flops on them, trim runs
+took 600 to 710 CPU s, the runs about 216 CPU minutes, and the run failed on mismatch seed 8
+(see the design failures, Flip-flop threshold far from its guess). The pin-capacitance load
+replaced the flip-flops.
 
 Where the trim run's time goes (tt seed 1 and the fast_hot corner in the CI run at 91e1af7,
 ngspice's analysis time): the DC sweep of the bit currents (29 and 85 s; at fast_hot most points fall
@@ -110,6 +137,16 @@ A DC iteration limit of 300 took the fast_hot sweep to 150 s against 101 s (deck
 d1bba7c, beside one other run), and trials with a shunt conductance on every node or with no
 gmin stepping were stopped unfinished after more than 150 s. Characterisation on the channel rather
 than on lone slices keeps one mismatch draw for the fit and the check.
+
+Every operating point of the slice, in the trim decks and the cell bench alike, falls back
+to dynamic gmin stepping because ngspice's first Newton step leaves the nodes at nan.
+Shunts of 1 MOhm on five delay-cell nodes (det_src, in_n, load, load_bias and ramp) remove
+the nan, which points at their weak DC paths, but they change the circuit. Nodesets on
+those nodes did not remove it. On the trim's DC deck (commit 28d18b9, one run each),
+``option noopiter`` took fast_hot from 58 to 41 CPU s and slow_cold from 45 to 33 s but tt
+from 28 to 32 s, and an iteration limit of 10 gave 47 s at fast_hot in one run and 73 s in
+another, so neither was taken. On the cell bench 40 operating points alone took 11 to 20 CPU s
+in two runs (0.3 to 0.5 s each), a quarter to a half of the bench at tt.
 
 Where the channel's time goes
 -----------------------------
