@@ -101,6 +101,9 @@ seed 8 three (460 and 524 CPU s, against 363 to 387 s for the other seeds). The 
 stops after the model's calibration, which ends in cal_error at every corner, so it costs a
 characterisation and no channel check. A two-core machine should need about 80 minutes (an
 estimate, not a run), inside CI's 120.
+CI ran once more on a clean clone at commit ef50377, which changed only documents and the
+sum that CI prints: 8270 CPU s (138 CPU minutes), 1643 s of wall time, with the sweep at
+1696 s, the trim runs at 4124 s and the trim fault at 691 s.
 
 The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
 713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
