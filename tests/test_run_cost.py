@@ -30,3 +30,18 @@ def test_an_empty_folder_is_an_error(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("sys.argv", ["run_cost", str(tmp_path)])
     assert run_cost.main() == 1
     assert "no runs" in capsys.readouterr().err
+
+
+def test_a_garbled_cpu_is_listed_not_counted(tmp_path):
+    write(tmp_path / "turnip/spec/cell/tt", "post.log", "cpu_s = 1.2.3\n")
+    write(tmp_path / "turnip/spec/cell/fast_hot", "post.log", "cpu_s = nan\n")
+    benches, total, missing = run_cost.summary(tmp_path)
+    assert total == 0.0
+    assert missing == ["turnip/spec/cell/fast_hot", "turnip/spec/cell/tt"]
+
+
+def test_a_run_with_both_logs_counts_once(tmp_path):
+    write(tmp_path / "turnip/spec/sweep/tt", "post.log", "cpu_s = 600\n")
+    write(tmp_path / "turnip/spec/sweep/tt", "command.log", "cpu_s = 600\n")
+    benches, total, missing = run_cost.summary(tmp_path)
+    assert total == 600.0
