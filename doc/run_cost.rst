@@ -104,6 +104,8 @@ estimate, not a run), inside CI's 120.
 CI ran once more on a clean clone at commit ef50377, which changed only documents and the
 sum that CI prints: 8270 CPU s (138 CPU minutes), 1643 s of wall time, with the sweep at
 1696 s, the trim runs at 4124 s and the trim fault at 691 s.
+At commit 72ac149, which added two tests of that sum, CI cost 6717 CPU s (112 CPU minutes)
+in 1320 s of wall time, the same decks again, so the machine's spread shows once more.
 
 The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
 713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
