@@ -7,6 +7,7 @@ module turnip_cal #(
   parameter int         HOLD_COUNTS = 32,     // fine step dead band, 1.6 ps at 2^15 hits
   parameter int         CHECK_PS    = 12,     // final bin tolerance
   parameter int         GAP_PS      = 12,     // final bin change between the half steps
+  parameter int         ABSENT_LOG2 = 7,      // hits outside bins 1 to 4 before a marker
   parameter logic [7:0] START_CODE  = 8'd128
 ) (
   input  logic       hit_clk,
@@ -27,19 +28,21 @@ module turnip_cal #(
   // two registered stages, and a high-fanout clear is handed on from counter to counter.
   localparam int SAR_STEPS     = 9;
   localparam int LAST_STEP     = SAR_STEPS + FINE_STEPS - 1;
-  localparam int COUNT_BITS    = STEP_LOG2 + 1;
   localparam int BIN_BITS      = STEP_LOG2 + 2;
   localparam int STEP_HITS     = 1 << STEP_LOG2;
   localparam int HALF_HITS     = STEP_HITS / 2;
   localparam int WAIT_LAPS     = (1 << WAIT_LOG2) / 16;
   localparam int HALF_LAPS     = HALF_HITS / 16;
   localparam int LAP_BITS      = (WAIT_LOG2 > STEP_LOG2 - 1) ? WAIT_LOG2 - 3 : STEP_LOG2 - 4;
-  localparam int BIN_TARGET    = STEP_HITS / 32;    // a 50 ps bin is 1/32 of the period
-  localparam int BIN_OFFSET    = STEP_HITS;         // keeps signed bins and gaps positive
+  localparam int BIN_OFFSET    = STEP_HITS;         // keeps signed counts and gaps positive
+  localparam int BIN_MIDDLE    = 1 << (BIN_BITS - 1);
   localparam int BIN_TOLERANCE = (STEP_HITS * CHECK_PS) / 1600;
   localparam int GAP_TOLERANCE = (HALF_HITS * GAP_PS) / 1600;
+  localparam int TIME_BITS     = STEP_LOG2 + 1;
+  localparam int END_BITS      = STEP_LOG2 - 5;     // laps of a half step
   localparam int FLUSH_LAST    = 11;
-  localparam int CHECK_LAST    = 4;
+  localparam int CHECK_SAMPLE  = 10;
+  localparam int CHECK_LAST    = 12;
 
   // One-hot sequence states
   localparam int IDLE   = 0;
@@ -103,6 +106,12 @@ module turnip_cal #(
   logic       bin_bad;
   logic       code_at_rail;
   logic       timer_restart;
+  logic       end_armed;
+  logic       window_start;
+  logic       marker_fresh;
+  logic       wait_structured;
+  logic       window_aligned;
+  logic       step_structured;
 
   // HIT TIMER
   // Laps of 16 hits, counted in segments. The last lap of a window is known several
@@ -114,8 +123,10 @@ module turnip_cal #(
   logic                window_end;
   logic                mode_wait, mode_half, mode_skip;
   logic [LAP_BITS-1:0] laps;
+  logic                last_marked;
+  logic                wait_over;
   logic                laps_clear;
-  logic                wait_equal, half_equal, skip_equal;
+  logic                wait_equal, half_equal, skip_equal, end_equal, limit_equal;
 
   always_ff @(posedge hit_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -124,12 +135,16 @@ module turnip_cal #(
       window_end <= 1'b0;
       lap_armed  <= 1'b0;
       last_lap   <= 1'b0;
+      last_marked <= 1'b0;
+      wait_over  <= 1'b0;
     end else if (timer_restart) begin
       lap_hits   <= 4'd0;
       lap_end    <= 1'b0;
       window_end <= 1'b0;
       lap_armed  <= 1'b0;
       last_lap   <= 1'b0;
+      last_marked <= 1'b0;
+      wait_over  <= 1'b0;
     end else begin
       if (timing) begin
         lap_hits   <= lap_hits + 4'd1;
@@ -139,8 +154,16 @@ module turnip_cal #(
         window_end <= 1'b0;
       end
       if (lap_hits == 4'd8) lap_armed <= 1'b1;
-      last_lap <= lap_armed & ((mode_wait & wait_equal) | (mode_half & half_equal) |
-                               (mode_skip & skip_equal));
+
+      // A hit that sweeps slowly holds the bias wait until its first passage marker, so
+      // that the first step has a reference too; 2^15 hits at most
+      if (lap_armed && mode_wait && wait_equal) wait_over <= 1'b1;
+      last_marked <= lap_armed & mode_half & second_half & end_armed & end_equal;
+      last_lap    <= lap_armed & ((mode_wait & (wait_equal | wait_over) &
+                                   (~wait_structured | marker_fresh)) |
+                                  (mode_wait & limit_equal) |
+                                  (mode_half & half_equal) | (mode_skip & skip_equal) |
+                                  (mode_half & second_half & end_armed & end_equal));
     end
   end
 
@@ -155,55 +178,205 @@ module turnip_cal #(
     .clk(hit_clk), .value(laps), .equal(half_equal));
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(SKIP_LAPS - 1))) skip_compare (
     .clk(hit_clk), .value(laps), .equal(skip_equal));
+  turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT({LAP_BITS{1'b1}})) limit_compare (
+    .clk(hit_clk), .value(laps), .equal(limit_equal));
+
+  // PASSAGE MARKERS
+  // A periodic hit near a simple fraction of 625 MHz sweeps its phases past the edges a
+  // few times a step, and a count over part of a sweep is biased. Such a hit leaves bins
+  // 1 to 4 empty for long stretches, and a passage starts with the first hit inside
+  // after 2^ABSENT_LOG2 hits outside. Random hits practically never give one. A hit that
+  // leaves jitters back in for a while, so the absence must also exceed 1/16 of the
+  // last passage, which a hit that jitters at the edge it left does not.
+  logic [3:0]           time_low;
+  logic [11:0]          absent;
+  logic                 absent_full;
+  logic                 absent_long;
+  logic [11:0]          episode;           // laps since the passage started
+  logic [11:0]          episode_laps;      // at the last hit inside
+  logic                 episode_clear;
+  logic                 marker;
+
+  assign absent_full = |absent[11:ABSENT_LOG2];
+
+  turnip_cal_counter #(.WIDTH(12)) absent_counter (
+    .clk(hit_clk), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
+
+  turnip_cal_counter #(.WIDTH(12)) episode_counter (
+    .clk(hit_clk), .clear(episode_clear), .up(time_low == 4'd15 && !episode[11]), .down(1'b0),
+    .value(episode));
+
+  always_ff @(posedge hit_clk) if (cell_hit[0]) episode_laps <= episode;
+
+  turnip_cal_at_least #(.WIDTH(12)) long_compare (
+    .clk(hit_clk), .value(absent), .limit(episode_laps), .at_least(absent_long));
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      marker        <= 1'b0;
+      episode_clear <= 1'b0;
+    end else begin
+      marker        <= cell_hit[0] & absent_full & absent_long;
+      episode_clear <= cell_hit[0] & absent_full & absent_long;
+    end
+  end
+
+  // Hit time, free running. The upper part moves once a lap and has settled by the
+  // lap's fourth hit, where a marker's time is read, less the hits waited.
+  logic [TIME_BITS-5:0] time_high;
+  logic                 mark_wait;
+  logic [2:0]           mark_delay;
+  logic                 mark_ready;
+  logic                 mark_in_window;
+  logic [TIME_BITS-1:0] mark_time;
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) time_low <= 4'd0;
+    else          time_low <= time_low + 4'd1;
+  end
+
+  turnip_cal_counter #(.WIDTH(TIME_BITS - 4)) time_counter (
+    .clk(hit_clk), .clear(1'b0), .up(time_low == 4'd15), .down(1'b0), .value(time_high));
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      mark_wait      <= 1'b0;
+      mark_delay     <= 3'd0;
+      mark_ready     <= 1'b0;
+      mark_in_window <= 1'b0;
+    end else begin
+      mark_ready <= 1'b0;
+      if (marker) mark_in_window <= counting;
+      if (marker || mark_wait) begin
+        if (time_low[3:2] != 2'b00) begin
+          mark_ready <= 1'b1;
+          mark_wait  <= 1'b0;
+        end else begin
+          mark_wait  <= 1'b1;
+          mark_delay <= marker ? 3'd1 : mark_delay + 3'd1;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge hit_clk)
+    if ((marker || mark_wait) && time_low[3:2] != 2'b00)
+      mark_time <= {time_high, time_low - {1'b0, marker ? 3'd0 : mark_delay}};
+
+  // The last marker before a window starts is its reference. A later marker in the
+  // window is a whole number of passages on, so the window ends as many hits after it
+  // as the window began after the reference, rounded up to a lap. The window can then
+  // end early in its second half, and counts are taken against the hits counted.
+  logic [TIME_BITS-1:0]   last_time;
+  logic [STEP_LOG2-4:0]   last_age;          // laps since the last marker, held at a step
+  logic                   last_clear;
+  logic                   last_seen;
+  logic [TIME_BITS-1:0]   reference_time;
+  logic                   reference_valid;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [TIME_BITS-1:0]   span;              // hits within a lap do not move the end
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [2:0]             span_wait;
+  logic                   span_ready;
+  logic [END_BITS-1:0]    end_lap;
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      reference_valid <= 1'b0;
+      last_clear      <= 1'b0;
+      last_seen       <= 1'b0;
+      marker_fresh    <= 1'b0;
+      wait_structured <= 1'b0;
+      span_wait       <= 3'd0;
+      span_ready      <= 1'b0;
+      end_armed       <= 1'b0;
+    end else begin
+      last_clear <= mark_ready;
+      span_ready <= 1'b0;
+      if (mark_ready) last_seen <= 1'b1;
+      marker_fresh <= last_seen & ~last_age[STEP_LOG2-4];
+      if (request)                     wait_structured <= 1'b0;
+      else if (mode_wait && absent_full) wait_structured <= 1'b1;
+      if (mark_ready && !mark_in_window) reference_valid <= 1'b1;
+      else if (window_start)             reference_valid <= last_seen & ~last_age[STEP_LOG2-4];
+
+      // The span settles a segment a cycle after the marker's time is read
+      if (mark_ready && mark_in_window && reference_valid) span_wait <= 3'd6;
+      else if (span_wait != 3'd0)                        span_wait <= span_wait - 3'd1;
+      span_ready <= (span_wait == 3'd1);
+
+      if (clear_counts) end_armed <= 1'b0;
+      else if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_armed <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge hit_clk) begin
+    if (mark_ready) last_time <= mark_time;
+    if (mark_ready && !mark_in_window) reference_time <= mark_time;
+    else if (window_start)             reference_time <= last_time;
+  end
+
+  always_ff @(posedge hit_clk)
+    if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_lap <= span[STEP_LOG2-2:4];
+
+  turnip_cal_counter #(.WIDTH(STEP_LOG2 - 3)) age_counter (
+    .clk(hit_clk), .clear(last_clear), .up(time_low == 4'd15 && !last_age[STEP_LOG2-4]),
+    .down(1'b0), .value(last_age));
+
+  turnip_cal_subtract #(.WIDTH(TIME_BITS)) span_subtract (
+    .clk(hit_clk), .minuend(mark_time), .subtrahend(reference_time), .difference(span));
+
+  turnip_cal_same #(.WIDTH(LAP_BITS)) end_compare (
+    .clk(hit_clk), .first(laps), .second(LAP_BITS'(end_lap)), .same(end_equal));
 
   // COUNTS
-  // Per cell the hits between its edge and the late edge; per bin the difference of two
-  // such counts, and the same difference up in the first half step and down in the second
-  logic [4*COUNT_BITS-1:0] cell_count;
-  logic [4*BIN_BITS-1:0]   bin_count;
-  logic [4*BIN_BITS-1:0]   gap_count;
-  logic [11:0]             clear_chain;    // one clear a counter, handed on a cycle apart
+  // Per cell the hits between its edge and the late edge, less its target share of the
+  // hits counted, (4 - k) in every 32; per bin the difference of two cell counts up in
+  // the first half step and down in the second
+  logic [4*BIN_BITS-1:0] cell_count;
+  logic [4*BIN_BITS-1:0] gap_count;
+  logic [7:0]            clear_chain;    // one clear a counter, handed on a cycle apart
+  logic [4:0]            share_phase;
 
-  always_ff @(posedge hit_clk) clear_chain <= {clear_chain[10:0], clear_counts};
+  always_ff @(posedge hit_clk) clear_chain <= {clear_chain[6:0], clear_counts};
+
+  always_ff @(posedge hit_clk) begin
+    if (clear_counts)  share_phase <= 5'd0;
+    else if (counting) share_phase <= share_phase + 5'd1;
+  end
 
   for (genvar k = 0; k < 4; k++) begin : counts
-    logic cell_up, bin_up, bin_down, gap_up, gap_down;
+    logic cell_up, share_down, gap_up, gap_down;
     logic next_hit;
 
     assign next_hit = (k == 3) ? 1'b0 : cell_hit[(k + 1) % 4];
 
     always_ff @(posedge hit_clk) begin
-      cell_up  <= counting & cell_hit[k];
-      bin_up   <= counting & cell_hit[k] & ~next_hit;
-      bin_down <= counting & ~cell_hit[k] & next_hit;
-      gap_up   <= counting & (second_half ? ~cell_hit[k] & next_hit : cell_hit[k] & ~next_hit);
-      gap_down <= counting & (second_half ? cell_hit[k] & ~next_hit : ~cell_hit[k] & next_hit);
+      cell_up    <= counting & cell_hit[k];
+      share_down <= counting & (share_phase < 5'(4 - k));
+      gap_up     <= counting & (second_half ? ~cell_hit[k] & next_hit : cell_hit[k] & ~next_hit);
+      gap_down   <= counting & (second_half ? cell_hit[k] & ~next_hit : ~cell_hit[k] & next_hit);
     end
 
-    turnip_cal_counter #(.WIDTH(COUNT_BITS)) cell_counter (
-      .clk(hit_clk), .clear(clear_chain[3*k]),
-      .up(cell_up), .down(1'b0), .value(cell_count[COUNT_BITS*k +: COUNT_BITS]));
-
-    turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) bin_counter (
-      .clk(hit_clk), .clear(clear_chain[3*k+1]),
-      .up(bin_up), .down(bin_down), .value(bin_count[BIN_BITS*k +: BIN_BITS]));
+    turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) cell_counter (
+      .clk(hit_clk), .clear(clear_chain[2*k]),
+      .up(cell_up), .down(share_down), .value(cell_count[BIN_BITS*k +: BIN_BITS]));
 
     turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) gap_counter (
-      .clk(hit_clk), .clear(clear_chain[3*k+2]),
+      .clk(hit_clk), .clear(clear_chain[2*k+1]),
       .up(gap_up), .down(gap_down), .value(gap_count[BIN_BITS*k +: BIN_BITS]));
   end
 
   // DECISIONS AND CODES
-  // Cell k's count is the sum of bins k to 4, so its target is N (5 - k) / 32. Fewer
-  // hits than the target means a late edge, which needs more current and a higher code.
-  // Decisions and both candidate codes are worked out on every cycle and taken at update.
+  // Cell k's count is the sum of bins k to 4, so its target is N (5 - k) / 32 of N hits.
+  // Fewer hits than the target means a late edge, which needs more current and a higher
+  // code. Decisions and both candidate codes are worked out on every cycle and taken at
+  // update.
   logic [31:0] codes;
   logic [3:0]  rail;
 
   for (genvar k = 0; k < 4; k++) begin : decision
-    localparam int TARGET = BIN_TARGET * (4 - k);
-
-    logic [COUNT_BITS-1:0] value;
+    logic [BIN_BITS-1:0] value;
     logic       search_below, fine_below, fine_not_above;
     logic       below, above;
     logic [23:0] code_stage, move_stage;
@@ -212,14 +385,14 @@ module turnip_cal #(
     logic [7:0]  raised, lowered;
     logic [7:0]  code;
 
-    assign value = cell_count[COUNT_BITS*k +: COUNT_BITS];
+    assign value = cell_count[BIN_BITS*k +: BIN_BITS];
     assign code  = codes[8*k +: 8];
 
-    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET))) search_compare (
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET))) search_compare (
       .clk(hit_clk), .value(value), .less(search_below));
-    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET - HOLD_COUNTS))) low_compare (
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET - HOLD_COUNTS))) low_compare (
       .clk(hit_clk), .value(value), .less(fine_below));
-    turnip_cal_less #(.WIDTH(COUNT_BITS), .LIMIT(COUNT_BITS'(TARGET + HOLD_COUNTS + 1))) high_compare (
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + HOLD_COUNTS + 1))) high_compare (
       .clk(hit_clk), .value(value), .less(fine_not_above));
 
     // Candidate codes, two bits a stage, then held at the rails
@@ -314,25 +487,45 @@ module turnip_cal #(
   end
 
   // FINAL BIN CHECK
-  // Random hits fill both halves of a step alike, while a hit that drifts slowly against
-  // the phases fills them unevenly, so each bin is also compared between the halves
-  logic [3:0] bin_low, bin_not_high, gap_low, gap_not_high;
+  // A bin is the difference of two cell counts, each already less its target. Random
+  // hits fill both halves of a step alike, while a hit that drifts slowly against the
+  // phases fills them unevenly, so each bin is also compared between the halves. A step
+  // that ended on a marker holds whole passages, which makes the halves unequal by
+  // design, and has at least half the hits, so its bins take half the tolerance instead.
+  logic [3:0] bin_low, bin_not_high, near_low, near_not_high, gap_low, gap_not_high;
   logic [3:0] bin_out;
 
   for (genvar b = 0; b < 4; b++) begin : check
-    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + BIN_TARGET - BIN_TOLERANCE)))
-      bin_low_compare (.clk(hit_clk), .value(bin_count[BIN_BITS*b +: BIN_BITS]), .less(bin_low[b]));
-    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + BIN_TARGET + BIN_TOLERANCE + 1)))
-      bin_high_compare (.clk(hit_clk), .value(bin_count[BIN_BITS*b +: BIN_BITS]), .less(bin_not_high[b]));
+    logic [BIN_BITS-1:0] difference;
+    logic [BIN_BITS-1:0] deviation;      // bin less 1/32 of the hits, about BIN_MIDDLE
+
+    turnip_cal_subtract #(.WIDTH(BIN_BITS)) bin_subtract (
+      .clk(hit_clk), .minuend(cell_count[BIN_BITS*b +: BIN_BITS]),
+      .subtrahend((b == 3) ? BIN_BITS'(BIN_OFFSET) : cell_count[BIN_BITS*((b + 1) % 4) +: BIN_BITS]),
+      .difference(difference));
+
+    assign deviation = {~difference[BIN_BITS-1], difference[BIN_BITS-2:0]};
+
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE - BIN_TOLERANCE)))
+      bin_low_compare (.clk(hit_clk), .value(deviation), .less(bin_low[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE + BIN_TOLERANCE + 1)))
+      bin_high_compare (.clk(hit_clk), .value(deviation), .less(bin_not_high[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE - BIN_TOLERANCE / 2)))
+      near_low_compare (.clk(hit_clk), .value(deviation), .less(near_low[b]));
+    turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE + BIN_TOLERANCE / 2 + 1)))
+      near_high_compare (.clk(hit_clk), .value(deviation), .less(near_not_high[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET - GAP_TOLERANCE)))
       gap_low_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_low[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + GAP_TOLERANCE + 1)))
       gap_high_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_not_high[b]));
 
-    always_ff @(posedge hit_clk) bin_out[b] <= bin_low[b] | ~bin_not_high[b] | gap_low[b] | ~gap_not_high[b];
+    always_ff @(posedge hit_clk)
+      bin_out[b] <= window_aligned ? near_low[b] | ~near_not_high[b]
+                                   : bin_low[b] | ~bin_not_high[b] | gap_low[b] | ~gap_not_high[b];
   end
 
   // SEQUENCE
+  assign window_start  = state[SETTLE] && window_end;
   assign timer_restart = request ||
                          (state[SETTLE] && window_end) ||
                          (state[COUNT] && window_end && !second_half) ||
@@ -354,6 +547,8 @@ module turnip_cal #(
       mode_half    <= 1'b0;
       mode_skip    <= 1'b0;
       bin_bad      <= 1'b0;
+      window_aligned  <= 1'b0;
+      step_structured <= 1'b0;
       done         <= 1'b0;
       cal_error    <= 1'b0;
     end else begin
@@ -380,14 +575,20 @@ module turnip_cal #(
           {mode_wait, mode_half, mode_skip} <= 3'b010;
         end
 
+        // A step is unequal in its own right when it saw a marker's long absence and
+        // yet did not end on a marker
+        if (clear_counts)                step_structured <= 1'b0;
+        else if (counting && absent_full) step_structured <= 1'b1;
+
         if (state[COUNT] && window_end) begin
           if (!second_half) begin
             second_half <= 1'b1;
           end else begin
-            state       <= 5'(1) << FLUSH;
-            counting    <= 1'b0;
-            timing      <= 1'b0;
-            flush_count <= 4'd0;
+            state          <= 5'(1) << FLUSH;
+            counting       <= 1'b0;
+            timing         <= 1'b0;
+            flush_count    <= 4'd0;
+            window_aligned <= last_marked;
           end
         end
 
@@ -413,14 +614,15 @@ module turnip_cal #(
           end
         end
 
-        // Comparisons settled in the flush; the rail flag follows the last update
+        // Bin differences and comparisons settle in the flush and the first cycles
+        // here; the rail flag follows the last update
         if (state[CHECK]) begin
           check_index <= check_index + 4'd1;
-          if (check_index == 4'd0) bin_bad <= |bin_out;
+          if (check_index == 4'(CHECK_SAMPLE)) bin_bad <= |bin_out;
           if (check_index == 4'(CHECK_LAST)) begin
             state <= 5'(1) << IDLE;
-            if (bin_bad || code_at_rail) cal_error <= 1'b1;
-            else                         done      <= 1'b1;
+            if (bin_bad || code_at_rail || (step_structured && !window_aligned)) cal_error <= 1'b1;
+            else                                                                  done      <= 1'b1;
           end
         end
       end
@@ -438,7 +640,8 @@ endmodule
 // The helper modules stay in this file, which the flow reads alone
 /* verilator lint_off DECLFILENAME */
 
-// Counter of 4-bit segments joined by registered carries and borrows.
+// Counter of 4-bit segments joined by registered carries and borrows; up and down in the
+// same cycle cancel.
 module turnip_cal_counter #(
   parameter int               WIDTH  = 16,
   parameter logic [WIDTH-1:0] PRESET = '0
@@ -462,8 +665,8 @@ module turnip_cal_counter #(
     logic            increment;
     logic            decrement;
 
-    assign increment = (s == 0) ? up : carry[(s + SEGMENTS - 1) % SEGMENTS];
-    assign decrement = (s == 0) ? down : borrow[(s + SEGMENTS - 1) % SEGMENTS];
+    assign increment = (s == 0) ? up & ~down : carry[(s + SEGMENTS - 1) % SEGMENTS];
+    assign decrement = (s == 0) ? down & ~up : borrow[(s + SEGMENTS - 1) % SEGMENTS];
 
     always_ff @(posedge clk) begin
       if (clear) begin
@@ -542,6 +745,94 @@ module turnip_cal_equal #(
   end
 
   always_ff @(posedge clk) equal <= &segment_equal;
+
+endmodule
+
+// Comparison of two values, value at least limit, in two registered stages.
+module turnip_cal_at_least #(
+  parameter int WIDTH = 16
+) (
+  input  logic             clk,
+  input  logic [WIDTH-1:0] value,
+  input  logic [WIDTH-1:0] limit,
+  output logic             at_least
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS-1:0] segment_more, segment_equal;
+  logic [SEGMENTS:0]   more_below;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+
+    always_ff @(posedge clk) begin
+      segment_more[s]  <= value[4*s +: BITS] > limit[4*s +: BITS];
+      segment_equal[s] <= value[4*s +: BITS] == limit[4*s +: BITS];
+    end
+
+    assign more_below[s + 1] = segment_more[s] | (segment_equal[s] & more_below[s]);
+  end
+
+  assign more_below[0] = 1'b1;
+
+  always_ff @(posedge clk) at_least <= more_below[SEGMENTS];
+
+endmodule
+
+// Difference of two held values, one 4-bit segment a cycle; it has settled a cycle after
+// the inputs have held for one cycle a segment.
+module turnip_cal_subtract #(
+  parameter int WIDTH = 16
+) (
+  input  logic             clk,
+  input  logic [WIDTH-1:0] minuend,
+  input  logic [WIDTH-1:0] subtrahend,
+  output logic [WIDTH-1:0] difference
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS-1:0] borrow;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+
+    logic            borrow_in;
+    logic [BITS:0]   part;
+
+    assign borrow_in = (s == 0) ? 1'b0 : borrow[(s + SEGMENTS - 1) % SEGMENTS];
+    assign part      = {1'b0, minuend[4*s +: BITS]} - {1'b0, subtrahend[4*s +: BITS]} - (BITS+1)'(borrow_in);
+
+    always_ff @(posedge clk) begin
+      difference[4*s +: BITS] <= part[BITS-1:0];
+      borrow[s]               <= part[BITS];
+    end
+  end
+
+endmodule
+
+// Equality of two values in two registered stages, 4-bit segments first.
+module turnip_cal_same #(
+  parameter int WIDTH = 16
+) (
+  input  logic             clk,
+  input  logic [WIDTH-1:0] first,
+  input  logic [WIDTH-1:0] second,
+  output logic             same
+);
+
+  localparam int SEGMENTS = (WIDTH + 3) / 4;
+
+  logic [SEGMENTS-1:0] segment_same;
+
+  for (genvar s = 0; s < SEGMENTS; s++) begin : segment
+    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+
+    always_ff @(posedge clk) segment_same[s] <= first[4*s +: BITS] == second[4*s +: BITS];
+  end
+
+  always_ff @(posedge clk) same <= &segment_same;
 
 endmodule
 

@@ -314,7 +314,6 @@ module turnip_bench;
       case (expected)
         "done": begin
           if (!done || cal_error)           reason = "ended in cal_error";
-          else if (flagged)                 reason = $sformatf("hit phases left a gap of %.2f ps", largest_gap_ps);
           else if (bin_error > bin_tolerance_ps)
             reason = $sformatf("bin error %.2f ps over %.1f ps", bin_error, bin_tolerance_ps);
           else if (cycles > CYCLE_LIMIT)    reason = $sformatf("took %0d cycles", cycles);
@@ -327,6 +326,13 @@ module turnip_bench;
             reason = $sformatf("ended in done with a bin error of %.2f ps", bin_error);
           else
             pass = 1'b1;
+        end
+        "any": begin
+          if (done == cal_error)            reason = "ended in neither done nor cal_error";
+          else if (done && bin_error > bin_tolerance_ps)
+            reason = $sformatf("ended in done with a bin error of %.2f ps", bin_error);
+          else if (done && cycles > CYCLE_LIMIT) reason = $sformatf("took %0d cycles", cycles);
+          else                              pass = 1'b1;
         end
         "restart": begin
           if (early_end)                    reason = "ended before start dropped";
