@@ -18,13 +18,24 @@ $(LOGIC_DIR)/turnip_bench: $(LOGIC_SOURCES) mk/logic.mk
 
 logic: logic-run
 
+# The cases, and periodic hits every 50 ppm out to 300 ppm from simple fractions of 625 MHz
 logic-run: logic-build
-	bash benches/logic/run_cases.sh $(LOGIC_DIR)/turnip_bench tests/cases/logic
+	bash benches/logic/run_cases.sh $(LOGIC_DIR)/turnip_bench tests/cases/logic 50
 
 reset: reset-run
 
 reset-run:
 	bash benches/reset/run_reset.sh
+
+# HIT SWEEP
+# The periodic hits every 5 ppm, at the three corners; not part of sign-off. Outcomes go
+# to build/hit_sweep.
+SWEEP_JOBS ?= 2
+
+.PHONY: hit-sweep
+hit-sweep: logic-build
+	python3 benches/logic/hit_sweep.py --bench $(LOGIC_DIR)/turnip_bench --step-ppm 5 \
+	  --jobs $(SWEEP_JOBS) --out build/hit_sweep
 
 # MODEL SEEDS
 # 200 mismatch draws of each corner's parameter set calibrated in the trim mode; not part

@@ -112,6 +112,7 @@ module turnip_cal #(
   logic       wait_structured;
   logic       window_aligned;
   logic       step_structured;
+  logic       locked_now;
 
   // HIT TIMER
   // Laps of 16 hits, counted in segments. The last lap of a window is known several
@@ -189,6 +190,9 @@ module turnip_cal #(
   // leaves jitters back in for a while, so the absence must also exceed 1/16 of the
   // last passage, which a hit that jitters at the edge it left does not.
   logic [3:0]           time_low;
+  logic                 lap_tick;          // last hit of a time lap
+  logic                 episode_up, age_up;
+  logic [STEP_LOG2-4:0] last_age;          // laps since the last marker
   logic [11:0]          absent;
   logic                 absent_full;
   logic                 absent_long;
@@ -203,8 +207,7 @@ module turnip_cal #(
     .clk(hit_clk), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
 
   turnip_cal_counter #(.WIDTH(12)) episode_counter (
-    .clk(hit_clk), .clear(episode_clear), .up(time_low == 4'd15 && !episode[11]), .down(1'b0),
-    .value(episode));
+    .clk(hit_clk), .clear(episode_clear), .up(episode_up), .down(1'b0), .value(episode));
 
   always_ff @(posedge hit_clk) if (cell_hit[0]) episode_laps <= episode;
 
@@ -231,12 +234,21 @@ module turnip_cal #(
   logic [TIME_BITS-1:0] mark_time;
 
   always_ff @(posedge hit_clk or negedge reset_n) begin
-    if (!reset_n) time_low <= 4'd0;
-    else          time_low <= time_low + 4'd1;
+    if (!reset_n) begin
+      time_low   <= 4'd0;
+      lap_tick   <= 1'b0;
+      episode_up <= 1'b0;
+      age_up     <= 1'b0;
+    end else begin
+      time_low   <= time_low + 4'd1;
+      lap_tick   <= (time_low == 4'd14);
+      episode_up <= (time_low == 4'd14) & ~episode[11];
+      age_up     <= (time_low == 4'd14) & ~last_age[STEP_LOG2-4];
+    end
   end
 
   turnip_cal_counter #(.WIDTH(TIME_BITS - 4)) time_counter (
-    .clk(hit_clk), .clear(1'b0), .up(time_low == 4'd15), .down(1'b0), .value(time_high));
+    .clk(hit_clk), .clear(1'b0), .up(lap_tick), .down(1'b0), .value(time_high));
 
   always_ff @(posedge hit_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -268,7 +280,6 @@ module turnip_cal #(
   // as the window began after the reference, rounded up to a lap. The window can then
   // end early in its second half, and counts are taken against the hits counted.
   logic [TIME_BITS-1:0]   last_time;
-  logic [STEP_LOG2-4:0]   last_age;          // laps since the last marker, held at a step
   logic                   last_clear;
   logic                   last_seen;
   logic [TIME_BITS-1:0]   reference_time;
@@ -320,14 +331,64 @@ module turnip_cal #(
     if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_lap <= span[STEP_LOG2-2:4];
 
   turnip_cal_counter #(.WIDTH(STEP_LOG2 - 3)) age_counter (
-    .clk(hit_clk), .clear(last_clear), .up(time_low == 4'd15 && !last_age[STEP_LOG2-4]),
-    .down(1'b0), .value(last_age));
+    .clk(hit_clk), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
 
   turnip_cal_subtract #(.WIDTH(TIME_BITS)) span_subtract (
     .clk(hit_clk), .minuend(mark_time), .subtrahend(reference_time), .difference(span));
 
   turnip_cal_same #(.WIDTH(LAP_BITS)) end_compare (
     .clk(hit_clk), .first(laps), .second(LAP_BITS'(end_lap)), .same(end_equal));
+
+  // LOCKED HITS
+  // A hit locked to 625 MHz, or nearly so, by a ratio with a larger denominator lands on a
+  // comb of phases that fills every bin and gives no marker; its counts step with whole
+  // phases of the comb. Between the late cell's rising and the early cells' falling
+  // edges (word 10000), which calibration does not move, such a hit returns in a pattern
+  // of up to eight intervals that holds while the comb stands still. Random hits repeat
+  // one by chance about once in 15 returns, and a hit that is not locked breaks its
+  // pattern well before 512 repeats.
+  localparam int RUN_BITS = 10;                  // 512 repeats of one pattern
+
+  logic                      late_hit, late_event;
+  logic [7:0]                since_late;
+  logic [7:0]                interval;
+  logic [63:0]               intervals;          // the last eight, newest first
+  logic [7:0]                repeats;
+  logic                      repeats_valid;
+  logic [8*RUN_BITS-1:0]     runs;
+  logic [7:0]                run_long;
+
+  assign late_hit = therm_sync == 5'b10000;
+
+  turnip_cal_counter #(.WIDTH(8)) late_counter (
+    .clk(hit_clk), .clear(late_hit), .up(~&since_late), .down(1'b0), .value(since_late));
+
+  always_ff @(posedge hit_clk) begin
+    interval <= since_late;
+    if (late_event) intervals <= {intervals[55:0], interval};
+  end
+
+  always_ff @(posedge hit_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      late_event    <= 1'b0;
+      repeats_valid <= 1'b0;
+      locked_now    <= 1'b0;
+    end else begin
+      late_event    <= late_hit;
+      repeats_valid <= late_event;
+      locked_now    <= |run_long;
+    end
+  end
+
+  for (genvar m = 0; m < 8; m++) begin : pattern
+    assign run_long[m] = runs[RUN_BITS*m + RUN_BITS - 1];
+
+    always_ff @(posedge hit_clk) if (late_event) repeats[m] <= interval == intervals[8*m +: 8];
+
+    turnip_cal_counter #(.WIDTH(RUN_BITS)) run_counter (
+      .clk(hit_clk), .clear(repeats_valid & ~repeats[m]), .up(repeats_valid & repeats[m] & ~run_long[m]),
+      .down(1'b0), .value(runs[RUN_BITS*m +: RUN_BITS]));
+  end
 
   // COUNTS
   // Per cell the hits between its edge and the late edge, less its target share of the
@@ -575,10 +636,10 @@ module turnip_cal #(
           {mode_wait, mode_half, mode_skip} <= 3'b010;
         end
 
-        // A step is unequal in its own right when it saw a marker's long absence and
-        // yet did not end on a marker
+        // A step is unequal in its own right when it saw a marker's long absence or a
+        // locked hit and yet did not end on a marker
         if (clear_counts)                step_structured <= 1'b0;
-        else if (counting && absent_full) step_structured <= 1'b1;
+        else if (counting && (absent_full || locked_now)) step_structured <= 1'b1;
 
         if (state[COUNT] && window_end) begin
           if (!second_half) begin

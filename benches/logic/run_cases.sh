@@ -3,6 +3,7 @@ set -u
 
 binary=$1
 case_dir=$2
+sweep_step_ppm=${3:-}
 log_dir=${SIGNOFF_DIR:-build/logic}/cases
 mkdir -p "$log_dir"
 
@@ -54,6 +55,24 @@ done
 if [[ $cases -eq 0 ]]; then
   echo "error: no case files in $case_dir"
   exit 1
+fi
+
+# PERIODIC HITS NEAR SIMPLE FRACTIONS OF 625 MHZ
+if [[ -n $sweep_step_ppm ]]; then
+  sweep_log=$log_dir/hit_sweep.log
+  sweep_misses=""
+  if python3 benches/logic/hit_sweep.py --bench "$binary" --step-ppm "$sweep_step_ppm" --jobs 2 \
+       --out "$log_dir/hit_sweep" > "$sweep_log" 2>&1; then
+    sweep_misses=$(sed -n 's/^sweep_misses = \([0-9][0-9]*\)$/\1/p' "$sweep_log")
+  fi
+  grep '^miss \|^sweep ' "$sweep_log"
+  if [[ -z $sweep_misses ]]; then
+    echo "miss sweep: the sweep did not run ($(tail -1 "$sweep_log"))"
+    failures=$((failures + 1))
+    broken=1
+  else
+    failures=$((failures + sweep_misses))
+  fi
 fi
 
 # CPU of the bench runs, from the shell's own child times (a pipe would run times in a
