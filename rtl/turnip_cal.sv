@@ -557,12 +557,19 @@ module turnip_cal #(
   logic [3:0] bin_out;
 
   for (genvar b = 0; b < 4; b++) begin : check
+    logic [BIN_BITS-1:0] following;      // the next cell's count, or none after cell 4
     logic [BIN_BITS-1:0] difference;
     logic [BIN_BITS-1:0] deviation;      // bin less 1/32 of the hits, about BIN_MIDDLE
 
+    if (b == 3) begin : last
+      assign following = BIN_BITS'(BIN_OFFSET);
+    end else begin : inner
+      assign following = cell_count[BIN_BITS*(b + 1) +: BIN_BITS];
+    end
+
     turnip_cal_subtract #(.WIDTH(BIN_BITS)) bin_subtract (
       .clk(hit_clk), .minuend(cell_count[BIN_BITS*b +: BIN_BITS]),
-      .subtrahend((b == 3) ? BIN_BITS'(BIN_OFFSET) : cell_count[BIN_BITS*((b + 1) % 4) +: BIN_BITS]),
+      .subtrahend(following),
       .difference(difference));
 
     assign deviation = {~difference[BIN_BITS-1], difference[BIN_BITS-2:0]};
