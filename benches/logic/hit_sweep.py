@@ -1,6 +1,7 @@
 import argparse
 import concurrent.futures
 import pathlib
+import random
 import subprocess
 import sys
 
@@ -31,6 +32,26 @@ def clocks(step_ppm, top_ppm):
     return result
 
 
+def locked_clocks(largest):
+    """Hits locked to 625 MHz by q/(q + 1), at two phases half a comb step apart."""
+    result = []
+    for denominator in range(9, largest + 1):
+        hit_period = PERIOD_PS * (1 + 1 / denominator)
+        for phase in (PHASES_PS[0], PHASES_PS[0] + PERIOD_PS / denominator / 2):
+            result.append((f"locked {denominator}/{denominator + 1}", hit_period, phase))
+    return result
+
+
+def random_clocks(count, seed):
+    """Periodic hits drawn evenly from 250 to 625 MHz in period."""
+    draw = random.Random(seed)
+    result = []
+    for index in range(count):
+        hit_period = draw.uniform(PERIOD_PS, 2.5 * PERIOD_PS)
+        result.append((f"drawn {index}", hit_period, draw.choice(PHASES_PS)))
+    return result
+
+
 def run_one(bench, params, seed, hit_period, phase):
     command = [bench, f"+params={params}", "+hits=periodic", f"+hit_period_ps={hit_period:.6f}",
                f"+hit_phase_ps={phase}", f"+seed={seed}", "+expect=any"]
@@ -53,8 +74,12 @@ def run_one(bench, params, seed, hit_period, phase):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Calibration with periodic hits near simple fractions of 625 MHz")
+    parser = argparse.ArgumentParser(description="Calibration with periodic hits: near simple fractions of "
+                                     "625 MHz, locked to it by q/(q + 1), or drawn from 250 to 625 MHz")
     parser.add_argument("--bench", required=True)
+    parser.add_argument("--clocks", choices=("fractions", "locked", "drawn"), default="fractions")
+    parser.add_argument("--largest", type=int, default=200, help="largest q of the locked hits")
+    parser.add_argument("--count", type=int, default=400, help="number of drawn hits")
     parser.add_argument("--step-ppm", type=int, default=5)
     parser.add_argument("--top-ppm", type=int, default=300)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
@@ -68,7 +93,12 @@ def main():
     misses = 0
     for corner in arguments.corners:
         params = f"model/params/{corner}.txt"
-        sweep = clocks(arguments.step_ppm, arguments.top_ppm)
+        if arguments.clocks == "locked":
+            sweep = locked_clocks(arguments.largest)
+        elif arguments.clocks == "drawn":
+            sweep = random_clocks(arguments.count, 2026)
+        else:
+            sweep = clocks(arguments.step_ppm, arguments.top_ppm)
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(
                 lambda clock: run_one(arguments.bench, params, arguments.seed, clock[1], clock[2]), sweep))
@@ -89,13 +119,13 @@ def main():
                    or (outcome == "done" and (result["bin_error"] > BIN_LIMIT_PS or result["cycles"] > CYCLE_LIMIT)))
             if bad:
                 corner_misses += 1
-                print(f"miss sweep {corner} {label} first hit {phase:.0f} ps: {outcome}"
+                print(f"miss sweep {corner} {label} first hit {phase:.1f} ps: {outcome}"
                       + (f", bin error {result['bin_error']:.2f} ps, {result['cycles']} cycles" if result["ran"] else ""))
             if result["ran"]:
-                rows.append(f"{label},{hit_period:.6f},{phase:.0f},{outcome},{result['bin_error']:.3f},"
+                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{outcome},{result['bin_error']:.3f},"
                             f"{result['cycles']},{result['codes']}")
             else:
-                rows.append(f"{label},{hit_period:.6f},{phase:.0f},{outcome},,,")
+                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{outcome},,,")
         (out / f"{corner}.csv").write_text("\n".join(rows) + "\n")
 
         worst = max((r["bin_error"] for r in done), default=float("nan"))

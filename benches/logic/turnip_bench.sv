@@ -345,10 +345,6 @@ module turnip_bench;
             reason = $sformatf("restarted calibration took only %0d hits", calibration_hits);
           else                              pass = 1'b1;
         end
-        "flag": begin
-          if (!flagged) reason = $sformatf("hit phases not flagged, largest gap %.2f ps", largest_gap_ps);
-          else          pass = 1'b1;
-        end
         default: $fatal(1, "bench: unknown expected outcome %s", expected);
       endcase
     end

@@ -8,20 +8,29 @@ A rising edge of the synchronised `start` begins a calibration, and a new one re
 
 | Phase | Hits | What is done |
 |---|---|---|
-| Bias wait | 2^13 | codes at 128 while the bias settles |
-| Search | 9 steps of 2^15 | successive approximation on the four cells at once, moves of 64, 32, 16, 8, 4, 4, 2, 1 and 1 codes |
-| Fine | 2 steps of 2^15 | one code towards the target when a count is more than 32 off it |
-| Check | 5 cycles | every bin of the last step, and its change between the two half steps |
+| Bias wait | 2^13, or up to the first passage marker | codes at 128 while the bias settles |
+| Search | 9 steps of up to 2^15 | successive approximation on the four cells at once, moves of 64, 32, 16, 8, 4, 4, 2, 1 and 1 codes |
+| Fine | 2 steps of up to 2^15 | one code towards the target when a count is more than 32 off it |
+| Check | 13 cycles | every bin of the last step, and its change between the two half steps |
 
-The target of cell k is N (5 - k) / 32 with N hits a step, because a 50 ps bin is 1/32 of the period. A count below the target means a late edge, which takes more current and so a higher code. The redundant move of 4 lets the search recover from a wrong decision up to four codes deep. After every code change the first 64 hits are dropped, because the starving mirror follows a new code over some periods, and after every step 12 hits are left uncounted while the counts and comparisons settle.
+The target of cell k is N (5 - k) / 32 with N hits a step, because a 50 ps bin is 1/32 of the period. Each cell's counter counts its hits up and (4 - k) of every 32 hits counted down, so it holds the count less its target whatever the length of the step. A count below the target means a late edge, which takes more current and so a higher code. The redundant move of 4 lets the search recover from a wrong decision up to four codes deep. After every code change the first 64 hits are dropped, because the starving mirror follows a new code over some periods, and after every step 12 hits are left uncounted while the counts and comparisons settle.
 
-Besides the four cell counts, each bin has a counter of its own that adds a hit with the cell's bit set and the next cell's clear and takes away one the other way round, so it holds exactly the difference of the two cell counts. A second counter per bin counts the same way in the first half of the step and the opposite way in the second half, which gives the change of the bin between the halves.
+A bin is the difference of two cell counts, taken in the check by a subtraction of one 4-bit segment a cycle. A second counter per bin adds a hit with the cell's bit set and the next cell's clear and takes away one the other way round in the first half of the step, and the opposite in the second half, which gives the change of the bin between the halves.
 
-`cal_error` is set instead of `done` when a code ends at 0 or 255, when a bin of the last step is more than 12 ps from 50 ps, or when a bin differs by more than 12 ps between the two halves of the last step. The last check catches a hit that drifts slowly against the phases (625 MHz plus 100 ppm), which fills the halves unevenly. The check uses the counts of the last step, taken before its one-code move.
+### Periodic hits
 
-A calibration takes about 369,400 hits, which is 926,000 cycles of 625 MHz at a mean hit rate of 250 MHz.
+A code-density count is fair only when the hit phases fill the period evenly over the step. A periodic hit near a simple fraction of 625 MHz moves its folded phase by a fraction of a picosecond a hit and sweeps the period only a few times a step, so a step that is not a whole number of sweeps counts part of the period once more than the rest. turnip_cal therefore lines its steps up with the sweeps:
 
-The logic must close timing at 1.6 ns at the slow corner, where clock to output and setup of a flip-flop alone take about 0.5 ns and a gate with its load about 0.25 ns. Counts are therefore built from 4-bit segments joined by registered carries and borrows (turnip_cal_counter), comparisons with constants take two registered stages (turnip_cal_less, turnip_cal_equal), the candidate codes are summed two bits a stage, and the clear of the counters is handed from counter to counter a cycle apart instead of fanning out from one flip-flop. Hit windows are timed in laps of 16 hits, and the last lap is known several hits before it ends. Only the sequence, the codes and the flags are reset.
+- Such a hit leaves bins 1 to 4 empty for long stretches. A passage marker is the first hit in bins 1 to 4 after at least 128 hits outside them and after more than 1/16 of the last passage. The second rule drops a hit that is leaving and jitters back in at the edge it left. Random hits give no marker.
+- The time of every marker is read from a free-running hit counter. The last marker before a step starts is its reference. A marker in the step lies a whole number of passages after it, so the second half of the step ends on the lap of 16 hits that follows the same number of hits after that marker as the step began after its reference. The step then holds whole passages, within 16 hits.
+- When the bias wait sees the absence of a marker but no marker, it goes on until the first one, for 2^15 hits at most, so that the first step has a reference.
+- A hit locked to 625 MHz by a larger ratio (40/41, say) lands on a comb of phases in every bin and gives no marker. The hits with the word 10000, between the late cell's rising and the early cells' falling edges, return in a pattern of up to eight intervals while such a comb stands still. An interval equal to the one m returns earlier 512 times in a row, for any m from 1 to 8, marks the hit as locked.
+
+`cal_error` is set instead of `done` when a code ends at 0 or 255, when a bin of the last step is more than 12 ps from 50 ps, when a bin differs by more than 12 ps between the two halves of the last step, or when the last step saw the marker absence or a locked hit and did not end on a marker. A step that ended on a marker is not compared between its halves, which are unequal by design, and its bins take 6 ps as the tolerance in place of 12, because such a step has at least half the hits. The check uses the counts of the last step, taken before its one-code move.
+
+A calibration on random hits takes about 369,430 hits, which is 926,000 cycles of 625 MHz at a mean hit rate of 250 MHz. Steps that end on a marker are shorter.
+
+The logic must close timing at 1.6 ns at the slow corner, where clock to output and setup of a flip-flop alone take about 0.5 ns and a gate with its load about 0.25 ns. Counts are therefore built from 4-bit segments joined by registered carries and borrows (turnip_cal_counter), comparisons with constants take two registered stages (turnip_cal_less, turnip_cal_equal), and so do the few between two registers (turnip_cal_at_least, turnip_cal_same), a bin is subtracted one 4-bit segment a cycle (turnip_cal_subtract), the candidate codes are summed two bits a stage, and the clear of the counters is handed from counter to counter a cycle apart instead of fanning out from one flip-flop. Hit windows are timed in laps of 16 hits, and the last lap is known several hits before it ends. Only the sequence, the codes and the flags are reset.
 
 | Parameter | Default | Meaning |
 |---|---|---|
@@ -32,6 +41,7 @@ The logic must close timing at 1.6 ns at the slow corner, where clock to output 
 | HOLD_COUNTS | 32 | dead band of a fine step (1.6 ps at 2^15 hits) |
 | CHECK_PS | 12 | tolerance of a final bin |
 | GAP_PS | 12 | tolerance of a final bin's change between half steps |
+| ABSENT_LOG2 | 7 | hits outside bins 1 to 4 before a passage marker, as a power of 2 |
 | START_CODE | 128 | code after reset and at a start request |
 
 ## Model
@@ -46,7 +56,9 @@ The parameter sets in model/params are the trim bench's fits at the three corner
 
 `make logic-build` builds build/logic/turnip_bench with Verilator. With `+trim` it runs one calibration on random hits and prints the figures the trim bench reads (see its command line there). Without it, the bench runs one case from plusargs, and `make logic` runs every case file in tests/cases/logic through benches/logic/run_cases.sh, which prints a line for each miss and `failures`, `cases` and `cpu_s`. A case that can't run counts as a miss and makes the command fail.
 
-Random hits are at least 1.6 ns apart with an exponential excess that sets the mean rate, and each stays high for 40 to 60 % of the time to the next hit. The bench folds the hit phases of every block of 2^15 hits after the request into the period and flags the source when a gap between neighbours exceeds 1 ps.
+Random hits are at least 1.6 ns apart with an exponential excess that sets the mean rate, and each stays high for 40 to 60 % of the time to the next hit. The bench folds the hit phases of every block of 2^15 hits after the request into the period and flags the source when a gap between neighbours exceeds 1 ps. The flag is printed with the largest gap and decides no outcome.
+
+`make logic` also runs `benches/logic/hit_sweep.py` on the same binary. It calibrates each corner's parameter set with periodic hits 50 to 300 ppm either side of 250, 291.7, 312.5, 375, 416.7, 500 and 625 MHz in steps of 50 ppm, kept inside 250 to 625 MHz, with the first hit at 430 and 1230 ps, seed 107 and outcome any. It prints each corner's number of clocks, the done outcomes with their worst bin error and longest calibration, and the cal_error outcomes, and every done with a bin more than 12 ps off or over 1,048,576 cycles counts as a miss. `make hit-sweep` runs the same in steps of 5 ppm (1,440 clocks a corner) and writes each corner's outcomes to build/hit_sweep.
 
 A case file holds one key and value a line, and `#` starts a comment.
 
@@ -65,14 +77,14 @@ A case file holds one key and value a line, and `#` starts a comment.
 | restart_min_hits | 0 | fewest hits a restarted calibration must take |
 | min_out_of_order | 0 | fewest words such as 11101 that a done case must meet |
 | max_hits | 1,000,000 | hits after the last request before the case times out |
-| expect | done | done, cal_error, restart or flag |
+| expect | done | done, cal_error, any or restart |
 
 | Outcome | Passes when |
 |---|---|
-| done | done is set, the source is not flagged, every model bin at the final codes is within 12 ps of 50 ps, the calibration took at most 1,048,576 cycles, and at least min_out_of_order words were out of order |
+| done | done is set, every model bin at the final codes is within 12 ps of 50 ps, the calibration took at most 1,048,576 cycles, and at least min_out_of_order words were out of order |
 | cal_error | cal_error is set and done is not |
+| any | cal_error is set and done is not, or done is set with every model bin within 12 ps of 50 ps in at most 1,048,576 cycles |
 | restart | done and cal_error cleared within 8 hits of the new request, and the restarted calibration ended in done with good bins after at least restart_min_hits hits |
-| flag | the bench flagged the hit source, whatever the logic ended in |
 
 ## Reset test
 
