@@ -188,7 +188,9 @@ module turnip_cal #(
   // 1 to 4 empty for long stretches, and a passage starts with the first hit inside
   // after 2^ABSENT_LOG2 hits outside. Random hits practically never give one. A hit that
   // leaves jitters back in for a while, so the absence must also exceed 1/16 of the
-  // last passage, which a hit that jitters at the edge it left does not.
+  // time since the last marker, which a hit that jitters at the edge it left does not.
+  // That time starts again with a step that follows one without any such absence, when
+  // wider bins held the hit inside throughout.
   logic [3:0]           time_low;
   logic                 lap_tick;          // last hit of a time lap
   logic                 episode_up, age_up;
@@ -199,6 +201,7 @@ module turnip_cal #(
   logic [11:0]          episode;           // laps since the passage started
   logic [11:0]          episode_laps;      // at the last hit inside
   logic                 episode_clear;
+  logic                 absence_in_step;
   logic                 marker;
 
   assign absent_full = |absent[11:ABSENT_LOG2];
@@ -216,11 +219,14 @@ module turnip_cal #(
 
   always_ff @(posedge hit_clk or negedge reset_n) begin
     if (!reset_n) begin
-      marker        <= 1'b0;
-      episode_clear <= 1'b0;
+      marker          <= 1'b0;
+      episode_clear   <= 1'b0;
+      absence_in_step <= 1'b0;
     end else begin
-      marker        <= cell_hit[0] & absent_full & absent_long;
-      episode_clear <= cell_hit[0] & absent_full & absent_long;
+      marker          <= cell_hit[0] & absent_full & absent_long;
+      episode_clear   <= (cell_hit[0] & absent_full & absent_long) | (window_start & ~absence_in_step);
+      if (window_start)     absence_in_step <= 1'b0;
+      else if (absent_full) absence_in_step <= 1'b1;
     end
   end
 
