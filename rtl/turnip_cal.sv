@@ -293,7 +293,7 @@ module turnip_cal #(
   /* verilator lint_off UNUSEDSIGNAL */
   logic [TIME_BITS-1:0]   span;              // hits within a lap do not move the end
   /* verilator lint_on UNUSEDSIGNAL */
-  logic [2:0]             span_wait;
+  logic [3:0]             span_wait;
   logic                   span_ready;
   logic [END_BITS-1:0]    end_lap;
 
@@ -304,7 +304,7 @@ module turnip_cal #(
       last_seen       <= 1'b0;
       marker_fresh    <= 1'b0;
       wait_structured <= 1'b0;
-      span_wait       <= 3'd0;
+      span_wait       <= 4'd0;
       span_ready      <= 1'b0;
       end_armed       <= 1'b0;
     end else begin
@@ -317,10 +317,10 @@ module turnip_cal #(
       if (mark_ready && !mark_in_window) reference_valid <= 1'b1;
       else if (window_start)             reference_valid <= last_seen & ~last_age[STEP_LOG2-4];
 
-      // The span settles a segment a cycle after the marker's time is read
-      if (mark_ready && mark_in_window && reference_valid) span_wait <= 3'd6;
-      else if (span_wait != 3'd0)                        span_wait <= span_wait - 3'd1;
-      span_ready <= (span_wait == 3'd1);
+      // The span settles two bits a cycle after the marker's time is read
+      if (mark_ready && mark_in_window && reference_valid) span_wait <= 4'd10;
+      else if (span_wait != 4'd0)                        span_wait <= span_wait - 4'd1;
+      span_ready <= (span_wait == 4'd1);
 
       if (clear_counts) end_armed <= 1'b0;
       else if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_armed <= 1'b1;
@@ -554,7 +554,8 @@ module turnip_cal #(
   end
 
   // FINAL BIN CHECK
-  // A bin is the difference of two cell counts, each already less its target. Random
+  // A bin is the difference of two cell counts, each already less its target, and
+  // settles in the flush and the first cycles of the check. Random
   // hits fill both halves of a step alike, while a hit that drifts slowly against the
   // phases fills them unevenly, so each bin is also compared between the halves. A step
   // that ended on a marker holds whole passages, which makes the halves unequal by
@@ -854,8 +855,8 @@ module turnip_cal_at_least #(
 
 endmodule
 
-// Difference of two held values, one 4-bit segment a cycle; it has settled a cycle after
-// the inputs have held for one cycle a segment.
+// Difference of two held values, two bits a cycle; it has settled once the inputs have
+// held for a cycle every two bits.
 module turnip_cal_subtract #(
   parameter int WIDTH = 16
 ) (
@@ -865,21 +866,21 @@ module turnip_cal_subtract #(
   output logic [WIDTH-1:0] difference
 );
 
-  localparam int SEGMENTS = (WIDTH + 3) / 4;
+  localparam int SEGMENTS = (WIDTH + 1) / 2;
 
   logic [SEGMENTS-1:0] borrow;
 
   for (genvar s = 0; s < SEGMENTS; s++) begin : segment
-    localparam int BITS = (WIDTH - 4 * s < 4) ? WIDTH - 4 * s : 4;
+    localparam int BITS = (WIDTH - 2 * s < 2) ? WIDTH - 2 * s : 2;
 
     logic            borrow_in;
     logic [BITS:0]   part;
 
     assign borrow_in = (s == 0) ? 1'b0 : borrow[(s + SEGMENTS - 1) % SEGMENTS];
-    assign part      = {1'b0, minuend[4*s +: BITS]} - {1'b0, subtrahend[4*s +: BITS]} - (BITS+1)'(borrow_in);
+    assign part      = {1'b0, minuend[2*s +: BITS]} - {1'b0, subtrahend[2*s +: BITS]} - (BITS+1)'(borrow_in);
 
     always_ff @(posedge clk) begin
-      difference[4*s +: BITS] <= part[BITS-1:0];
+      difference[2*s +: BITS] <= part[BITS-1:0];
       borrow[s]               <= part[BITS];
     end
   end
