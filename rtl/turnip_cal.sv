@@ -109,6 +109,7 @@ module turnip_cal #(
   logic       end_armed;
   logic       window_start;
   logic       marker_fresh;
+  logic       last_recent;        // last marker within four laps
   logic       wait_structured;
   logic       window_aligned;
   logic       step_structured;
@@ -156,12 +157,12 @@ module turnip_cal #(
       end
       if (lap_hits == 4'd8) lap_armed <= 1'b1;
 
-      // A hit that sweeps slowly holds the bias wait until its first passage marker, so
-      // that the first step has a reference too; 2^15 hits at most
+      // A hit that sweeps slowly holds the bias wait until four laps after its first
+      // passage marker, so that the first step has a reference too; 2^15 hits at most
       if (lap_armed && mode_wait && wait_equal) wait_over <= 1'b1;
       last_marked <= lap_armed & mode_half & second_half & end_armed & end_equal;
       last_lap    <= lap_armed & ((mode_wait & (wait_equal | wait_over) &
-                                   (~wait_structured | marker_fresh)) |
+                                   (~wait_structured | (marker_fresh & ~last_recent))) |
                                   (mode_wait & limit_equal) |
                                   (mode_half & half_equal) | (mode_skip & skip_equal) |
                                   (mode_half & second_half & end_armed & end_equal));
@@ -284,10 +285,15 @@ module turnip_cal #(
   // The last marker before a window starts is its reference. A later marker in the
   // window is a whole number of passages on, so the window ends as many hits after it
   // as the window began after the reference, rounded up to a lap. The window can then
-  // end early in its second half, and counts are taken against the hits counted.
+  // end early in its second half, and counts are taken against the hits counted. An end
+  // less than four laps after its marker would come before the span is worked out, so a
+  // marker that recent takes the one before it as the reference, which moves every end
+  // a passage on.
   logic [TIME_BITS-1:0]   last_time;
   logic                   last_clear;
   logic                   last_seen;
+  logic [TIME_BITS-1:0]   previous_time;
+  logic                   previous_fresh;
   logic [TIME_BITS-1:0]   reference_time;
   logic                   reference_valid;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -302,6 +308,7 @@ module turnip_cal #(
       reference_valid <= 1'b0;
       last_clear      <= 1'b0;
       last_seen       <= 1'b0;
+      previous_fresh  <= 1'b0;
       marker_fresh    <= 1'b0;
       wait_structured <= 1'b0;
       span_wait       <= 4'd0;
@@ -310,12 +317,14 @@ module turnip_cal #(
     end else begin
       last_clear <= mark_ready;
       span_ready <= 1'b0;
-      if (mark_ready) last_seen <= 1'b1;
+      if (mark_ready) begin
+        last_seen      <= 1'b1;
+        previous_fresh <= marker_fresh;
+      end
       marker_fresh <= last_seen & ~last_age[STEP_LOG2-4];
       if (request)                     wait_structured <= 1'b0;
       else if (mode_wait && absent_full) wait_structured <= 1'b1;
-      if (mark_ready && !mark_in_window) reference_valid <= 1'b1;
-      else if (window_start)             reference_valid <= last_seen & ~last_age[STEP_LOG2-4];
+      if (window_start) reference_valid <= last_recent ? previous_fresh : marker_fresh;
 
       // The span settles two bits a cycle after the marker's time is read
       if (mark_ready && mark_in_window && reference_valid) span_wait <= 4'd10;
@@ -328,9 +337,12 @@ module turnip_cal #(
   end
 
   always_ff @(posedge hit_clk) begin
-    if (mark_ready) last_time <= mark_time;
-    if (mark_ready && !mark_in_window) reference_time <= mark_time;
-    else if (window_start)             reference_time <= last_time;
+    if (mark_ready) begin
+      last_time     <= mark_time;
+      previous_time <= last_time;
+    end
+    last_recent <= last_age[STEP_LOG2-4:2] == '0;
+    if (window_start) reference_time <= last_recent ? previous_time : last_time;
   end
 
   always_ff @(posedge hit_clk)
