@@ -51,20 +51,27 @@ module turnip_cal #(
   localparam int FLUSH  = 3;
   localparam int CHECK  = 4;
 
+  // CLOCK
+  // Every register runs on the falling edge of the hit, where therm is taken, so that the
+  // tree has one branch and no path inside has only part of a period
+  logic clock;
+
+  assign clock = ~hit_clk;
+
   // RESET AND START
   logic [1:0] reset_pipe;
   logic       reset_n;
   logic [2:0] start_pipe;
   logic       request;
 
-  always_ff @(posedge hit_clk or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
   end
 
   assign reset_n = reset_pipe[1];
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       start_pipe <= 3'b000;
       request    <= 1'b0;
@@ -76,14 +83,14 @@ module turnip_cal #(
 
   // THERM CAPTURE
   // The sense flops hold their decision while the hit is low, so therm is taken on the
-  // falling edge and registered again on the rising edge against metastability. Neither
-  // register is reset, which keeps the reset off the half-cycle path to the falling edge.
+  // falling edge and registered again on the next falling edge against metastability.
+  // Neither register is reset, which keeps the reset off the half-cycle path from therm.
   logic [4:0] therm_fall;
   logic [4:0] therm_sync;
   logic [3:0] cell_hit;
 
-  always_ff @(negedge hit_clk) therm_fall <= therm;
-  always_ff @(posedge hit_clk) therm_sync <= therm_fall;
+  always_ff @(posedge clock) therm_fall <= therm;
+  always_ff @(posedge clock) therm_sync <= therm_fall;
 
   // A cell counts hits with its own bit set and therm[4] clear, so a bin is a difference
   // of counts and an out-of-order word such as 11101 falls into no wrong bin
@@ -130,7 +137,7 @@ module turnip_cal #(
   logic                laps_clear;
   logic                wait_equal, half_equal, skip_equal, end_equal, limit_equal;
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       lap_hits   <= 4'd0;
       lap_end    <= 1'b0;
@@ -169,19 +176,19 @@ module turnip_cal #(
     end
   end
 
-  always_ff @(posedge hit_clk) laps_clear <= timer_restart;
+  always_ff @(posedge clock) laps_clear <= timer_restart;
 
   turnip_cal_counter #(.WIDTH(LAP_BITS)) lap_counter (
-    .clk(hit_clk), .clear(laps_clear), .up(lap_end & timing), .down(1'b0), .value(laps));
+    .clk(clock), .clear(laps_clear), .up(lap_end & timing), .down(1'b0), .value(laps));
 
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(WAIT_LAPS - 1))) wait_compare (
-    .clk(hit_clk), .value(laps), .equal(wait_equal));
+    .clk(clock), .value(laps), .equal(wait_equal));
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(HALF_LAPS - 1))) half_compare (
-    .clk(hit_clk), .value(laps), .equal(half_equal));
+    .clk(clock), .value(laps), .equal(half_equal));
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(SKIP_LAPS - 1))) skip_compare (
-    .clk(hit_clk), .value(laps), .equal(skip_equal));
+    .clk(clock), .value(laps), .equal(skip_equal));
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT({LAP_BITS{1'b1}})) limit_compare (
-    .clk(hit_clk), .value(laps), .equal(limit_equal));
+    .clk(clock), .value(laps), .equal(limit_equal));
 
   // PASSAGE MARKERS
   // A periodic hit near a simple fraction of 625 MHz sweeps its phases past the edges a
@@ -208,17 +215,17 @@ module turnip_cal #(
   assign absent_full = |absent[11:ABSENT_LOG2];
 
   turnip_cal_counter #(.WIDTH(12)) absent_counter (
-    .clk(hit_clk), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
+    .clk(clock), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
 
   turnip_cal_counter #(.WIDTH(12)) episode_counter (
-    .clk(hit_clk), .clear(episode_clear), .up(episode_up), .down(1'b0), .value(episode));
+    .clk(clock), .clear(episode_clear), .up(episode_up), .down(1'b0), .value(episode));
 
-  always_ff @(posedge hit_clk) if (cell_hit[0]) episode_laps <= episode;
+  always_ff @(posedge clock) if (cell_hit[0]) episode_laps <= episode;
 
   turnip_cal_at_least #(.WIDTH(12)) long_compare (
-    .clk(hit_clk), .value(absent), .limit(episode_laps), .at_least(absent_long));
+    .clk(clock), .value(absent), .limit(episode_laps), .at_least(absent_long));
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       marker          <= 1'b0;
       episode_clear   <= 1'b0;
@@ -240,7 +247,7 @@ module turnip_cal #(
   logic                 mark_in_window;
   logic [TIME_BITS-1:0] mark_time;
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       time_low   <= 4'd0;
       lap_tick   <= 1'b0;
@@ -255,9 +262,9 @@ module turnip_cal #(
   end
 
   turnip_cal_counter #(.WIDTH(TIME_BITS - 4)) time_counter (
-    .clk(hit_clk), .clear(1'b0), .up(lap_tick), .down(1'b0), .value(time_high));
+    .clk(clock), .clear(1'b0), .up(lap_tick), .down(1'b0), .value(time_high));
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       mark_wait      <= 1'b0;
       mark_delay     <= 3'd0;
@@ -278,7 +285,7 @@ module turnip_cal #(
     end
   end
 
-  always_ff @(posedge hit_clk)
+  always_ff @(posedge clock)
     if ((marker || mark_wait) && time_low[3:2] != 2'b00)
       mark_time <= {time_high, time_low - {1'b0, marker ? 3'd0 : mark_delay}};
 
@@ -303,7 +310,7 @@ module turnip_cal #(
   logic                   span_ready;
   logic [END_BITS-1:0]    end_lap;
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       reference_valid <= 1'b0;
       last_clear      <= 1'b0;
@@ -336,7 +343,7 @@ module turnip_cal #(
     end
   end
 
-  always_ff @(posedge hit_clk) begin
+  always_ff @(posedge clock) begin
     if (mark_ready) begin
       last_time     <= mark_time;
       previous_time <= last_time;
@@ -345,17 +352,17 @@ module turnip_cal #(
     if (window_start) reference_time <= last_recent ? previous_time : last_time;
   end
 
-  always_ff @(posedge hit_clk)
+  always_ff @(posedge clock)
     if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_lap <= span[STEP_LOG2-2:4];
 
   turnip_cal_counter #(.WIDTH(STEP_LOG2 - 3)) age_counter (
-    .clk(hit_clk), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
+    .clk(clock), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
 
   turnip_cal_subtract #(.WIDTH(TIME_BITS)) span_subtract (
-    .clk(hit_clk), .minuend(mark_time), .subtrahend(reference_time), .difference(span));
+    .clk(clock), .minuend(mark_time), .subtrahend(reference_time), .difference(span));
 
   turnip_cal_same #(.WIDTH(LAP_BITS)) end_compare (
-    .clk(hit_clk), .first(laps), .second(LAP_BITS'(end_lap)), .same(end_equal));
+    .clk(clock), .first(laps), .second(LAP_BITS'(end_lap)), .same(end_equal));
 
   // LOCKED HITS
   // A hit locked to 625 MHz, or nearly so, by a ratio with a larger denominator lands on a
@@ -379,14 +386,14 @@ module turnip_cal #(
   assign late_hit = therm_sync == 5'b10000;
 
   turnip_cal_counter #(.WIDTH(8)) late_counter (
-    .clk(hit_clk), .clear(late_hit), .up(~&since_late), .down(1'b0), .value(since_late));
+    .clk(clock), .clear(late_hit), .up(~&since_late), .down(1'b0), .value(since_late));
 
-  always_ff @(posedge hit_clk) begin
+  always_ff @(posedge clock) begin
     interval <= since_late;
     if (late_event) intervals <= {intervals[55:0], interval};
   end
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       late_event    <= 1'b0;
       repeats_valid <= 1'b0;
@@ -401,10 +408,10 @@ module turnip_cal #(
   for (genvar m = 0; m < 8; m++) begin : pattern
     assign run_long[m] = runs[RUN_BITS*m + RUN_BITS - 1];
 
-    always_ff @(posedge hit_clk) if (late_event) repeats[m] <= interval == intervals[8*m +: 8];
+    always_ff @(posedge clock) if (late_event) repeats[m] <= interval == intervals[8*m +: 8];
 
     turnip_cal_counter #(.WIDTH(RUN_BITS)) run_counter (
-      .clk(hit_clk), .clear(repeats_valid & ~repeats[m]), .up(repeats_valid & repeats[m] & ~run_long[m]),
+      .clk(clock), .clear(repeats_valid & ~repeats[m]), .up(repeats_valid & repeats[m] & ~run_long[m]),
       .down(1'b0), .value(runs[RUN_BITS*m +: RUN_BITS]));
   end
 
@@ -417,9 +424,9 @@ module turnip_cal #(
   logic [7:0]            clear_chain;    // one clear a counter, handed on a cycle apart
   logic [4:0]            share_phase;
 
-  always_ff @(posedge hit_clk) clear_chain <= {clear_chain[6:0], clear_counts};
+  always_ff @(posedge clock) clear_chain <= {clear_chain[6:0], clear_counts};
 
-  always_ff @(posedge hit_clk) begin
+  always_ff @(posedge clock) begin
     if (clear_counts)  share_phase <= 5'd0;
     else if (counting) share_phase <= share_phase + 5'd1;
   end
@@ -430,7 +437,7 @@ module turnip_cal #(
 
     assign next_hit = (k == 3) ? 1'b0 : cell_hit[(k + 1) % 4];
 
-    always_ff @(posedge hit_clk) begin
+    always_ff @(posedge clock) begin
       cell_up    <= counting & cell_hit[k];
       share_down <= counting & (share_phase < 5'(4 - k));
       gap_up     <= counting & (second_half ? ~cell_hit[k] & next_hit : cell_hit[k] & ~next_hit);
@@ -438,11 +445,11 @@ module turnip_cal #(
     end
 
     turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) cell_counter (
-      .clk(hit_clk), .clear(clear_chain[2*k]),
+      .clk(clock), .clear(clear_chain[2*k]),
       .up(cell_up), .down(share_down), .value(cell_count[BIN_BITS*k +: BIN_BITS]));
 
     turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) gap_counter (
-      .clk(hit_clk), .clear(clear_chain[2*k+1]),
+      .clk(clock), .clear(clear_chain[2*k+1]),
       .up(gap_up), .down(gap_down), .value(gap_count[BIN_BITS*k +: BIN_BITS]));
   end
 
@@ -468,11 +475,11 @@ module turnip_cal #(
     assign code  = codes[8*k +: 8];
 
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET))) search_compare (
-      .clk(hit_clk), .value(value), .less(search_below));
+      .clk(clock), .value(value), .less(search_below));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET - HOLD_COUNTS))) low_compare (
-      .clk(hit_clk), .value(value), .less(fine_below));
+      .clk(clock), .value(value), .less(fine_below));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + HOLD_COUNTS + 1))) high_compare (
-      .clk(hit_clk), .value(value), .less(fine_not_above));
+      .clk(clock), .value(value), .less(fine_not_above));
 
     // Candidate codes, two bits a stage, then held at the rails
     for (genvar j = 0; j < 4; j++) begin : stage
@@ -503,13 +510,13 @@ module turnip_cal #(
       assign pair_difference = {1'b0, code_in[2*j +: 2]} - {1'b0, move_in[2*j +: 2]} - {2'b00, borrow_in};
 
       if (j < 3) begin : forward
-        always_ff @(posedge hit_clk) begin
+        always_ff @(posedge clock) begin
           code_stage[8*j +: 8] <= code_in;
           move_stage[8*j +: 8] <= move_in;
         end
       end
 
-      always_ff @(posedge hit_clk) begin
+      always_ff @(posedge clock) begin
         sum_stage[8*j +: 8]  <= sum_in;
         difference_stage[8*j +: 8] <= difference_in;
         sum_stage[8*j + 2*j +: 2]        <= pair_sum[1:0];
@@ -519,14 +526,14 @@ module turnip_cal #(
       end
     end
 
-    always_ff @(posedge hit_clk) begin
+    always_ff @(posedge clock) begin
       below   <= fine ? fine_below : search_below;
       above   <= fine ? ~fine_not_above : ~search_below;
       raised  <= carry_stage[3] ? 8'd255 : sum_stage[31:24];
       lowered <= borrow_stage[3] ? 8'd0 : difference_stage[31:24];
     end
 
-    always_ff @(posedge hit_clk or negedge reset_n) begin
+    always_ff @(posedge clock or negedge reset_n) begin
       if (!reset_n) begin
         codes[8*k +: 8] <= START_CODE;
         rail[k]         <= 1'b0;
@@ -540,7 +547,7 @@ module turnip_cal #(
   end
 
   // One redundant move of 4 lets the search recover from a wrong early decision
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       move         <= 8'd64;
       fine         <= 1'b0;
@@ -587,26 +594,26 @@ module turnip_cal #(
     end
 
     turnip_cal_subtract #(.WIDTH(BIN_BITS)) bin_subtract (
-      .clk(hit_clk), .minuend(cell_count[BIN_BITS*b +: BIN_BITS]),
+      .clk(clock), .minuend(cell_count[BIN_BITS*b +: BIN_BITS]),
       .subtrahend(following),
       .difference(difference));
 
     assign deviation = {~difference[BIN_BITS-1], difference[BIN_BITS-2:0]};
 
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE - BIN_TOLERANCE)))
-      bin_low_compare (.clk(hit_clk), .value(deviation), .less(bin_low[b]));
+      bin_low_compare (.clk(clock), .value(deviation), .less(bin_low[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE + BIN_TOLERANCE + 1)))
-      bin_high_compare (.clk(hit_clk), .value(deviation), .less(bin_not_high[b]));
+      bin_high_compare (.clk(clock), .value(deviation), .less(bin_not_high[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE - BIN_TOLERANCE / 2)))
-      near_low_compare (.clk(hit_clk), .value(deviation), .less(near_low[b]));
+      near_low_compare (.clk(clock), .value(deviation), .less(near_low[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_MIDDLE + BIN_TOLERANCE / 2 + 1)))
-      near_high_compare (.clk(hit_clk), .value(deviation), .less(near_not_high[b]));
+      near_high_compare (.clk(clock), .value(deviation), .less(near_not_high[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET - GAP_TOLERANCE)))
-      gap_low_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_low[b]));
+      gap_low_compare (.clk(clock), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_low[b]));
     turnip_cal_less #(.WIDTH(BIN_BITS), .LIMIT(BIN_BITS'(BIN_OFFSET + GAP_TOLERANCE + 1)))
-      gap_high_compare (.clk(hit_clk), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_not_high[b]));
+      gap_high_compare (.clk(clock), .value(gap_count[BIN_BITS*b +: BIN_BITS]), .less(gap_not_high[b]));
 
-    always_ff @(posedge hit_clk)
+    always_ff @(posedge clock)
       bin_out[b] <= window_aligned ? near_low[b] | ~near_not_high[b]
                                    : bin_low[b] | ~bin_not_high[b] | gap_low[b] | ~gap_not_high[b];
   end
@@ -618,7 +625,7 @@ module turnip_cal #(
                          (state[COUNT] && window_end && !second_half) ||
                          (state[FLUSH] && flush_end && !last_step);
 
-  always_ff @(posedge hit_clk or negedge reset_n) begin
+  always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state        <= 5'(1) << IDLE;
       step         <= 4'd0;
