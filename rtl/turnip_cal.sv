@@ -115,8 +115,7 @@ module turnip_cal #(
   logic       timer_restart;
   logic       end_armed;
   logic       window_start;
-  logic       marker_fresh;
-  logic       last_recent;        // last marker within four laps
+  logic       period_valid;
   logic       wait_structured;
   logic       window_aligned;
   logic       step_structured;
@@ -164,12 +163,12 @@ module turnip_cal #(
       end
       if (lap_hits == 4'd8) lap_armed <= 1'b1;
 
-      // A hit that sweeps slowly holds the bias wait until four laps after its first
-      // passage marker, so that the first step has a reference too; 2^15 hits at most
+      // A hit that sweeps slowly holds the bias wait until two passage markers give its
+      // period, so that the first step can end on a marker too; 2^15 hits at most
       if (lap_armed && mode_wait && wait_equal) wait_over <= 1'b1;
       last_marked <= lap_armed & mode_half & second_half & end_armed & end_equal;
       last_lap    <= lap_armed & ((mode_wait & (wait_equal | wait_over) &
-                                   (~wait_structured | (marker_fresh & ~last_recent))) |
+                                   (~wait_structured | period_valid)) |
                                   (mode_wait & limit_equal) |
                                   (mode_half & half_equal) | (mode_skip & skip_equal) |
                                   (mode_half & second_half & end_armed & end_equal));
@@ -289,34 +288,44 @@ module turnip_cal #(
     if ((marker || mark_wait) && time_low[3:2] != 2'b00)
       mark_time <= {time_high, time_low - {1'b0, marker ? 3'd0 : mark_delay}};
 
-  // The last marker before a window starts is its reference. A later marker in the
-  // window is a whole number of passages on, so the window ends as many hits after it
-  // as the window began after the reference, rounded up to a lap. The window can then
-  // end early in its second half, and counts are taken against the hits counted. An end
-  // less than four laps after its marker would come before the span is worked out, so a
-  // marker that recent takes the one before it as the reference, which moves every end
-  // a passage on.
-  logic [TIME_BITS-1:0]   last_time;
+  // Markers repeat once a passage, whatever the codes, but a code change moves them
+  // along, so a step finds its own. The period is the span of the last two markers with
+  // no code change between them. The first marker in a step stands a period after a
+  // reference of its own, so a later marker in the step is a whole number of passages on
+  // from it, and the step ends as many hits after that marker as the step began after
+  // the reference, rounded up to a lap. The step can then end early in its second half,
+  // and counts are taken against the hits counted.
+  logic [TIME_BITS-1:0]   last_time, prior_time;
   logic                   last_clear;
   logic                   last_seen;
-  logic [TIME_BITS-1:0]   previous_time;
-  logic                   previous_fresh;
+  logic                   codes_held;        // no code change since the last marker
+  logic                   pair_usable;
+  logic [TIME_BITS-1:0]   pair_span;
+  logic [TIME_BITS-1:0]   period;
+  logic [3:0]             pair_wait;
+  logic                   first_seen;        // a marker in this step
+  logic                   span_first;
   logic [TIME_BITS-1:0]   reference_time;
-  logic                   reference_valid;
+  logic [TIME_BITS-1:0]   reference_difference;
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [TIME_BITS-1:0]   span;              // hits within a lap do not move the end
+  logic [TIME_BITS-1:0]   span, span_marker;  // hits within a lap do not move the end
   /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0]             span_wait;
   logic                   span_ready;
   logic [END_BITS-1:0]    end_lap;
 
+  assign span = span_first ? period : span_marker;
+
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      reference_valid <= 1'b0;
       last_clear      <= 1'b0;
       last_seen       <= 1'b0;
-      previous_fresh  <= 1'b0;
-      marker_fresh    <= 1'b0;
+      pair_wait       <= 4'd0;
+      codes_held      <= 1'b0;
+      pair_usable     <= 1'b0;
+      period_valid    <= 1'b0;
+      first_seen      <= 1'b0;
+      span_first      <= 1'b0;
       wait_structured <= 1'b0;
       span_wait       <= 4'd0;
       span_ready      <= 1'b0;
@@ -324,19 +333,38 @@ module turnip_cal #(
     end else begin
       last_clear <= mark_ready;
       span_ready <= 1'b0;
-      if (mark_ready) begin
-        last_seen      <= 1'b1;
-        previous_fresh <= marker_fresh;
-      end
-      marker_fresh <= last_seen & ~last_age[STEP_LOG2-4];
-      if (request)                     wait_structured <= 1'b0;
-      else if (mode_wait && absent_full) wait_structured <= 1'b1;
-      if (window_start) reference_valid <= last_recent ? previous_fresh : marker_fresh;
 
-      // The span settles two bits a cycle after the marker's time is read
-      if (mark_ready && mark_in_window && reference_valid) span_wait <= 4'd10;
-      else if (span_wait != 4'd0)                        span_wait <= span_wait - 4'd1;
+      // Period from two markers at the same codes, less than a step apart
+      if (mark_ready) begin
+        last_seen   <= 1'b1;
+        pair_usable <= last_seen & codes_held & ~last_age[STEP_LOG2-4];
+        pair_wait   <= 4'd10;
+      end else if (pair_wait != 4'd0) begin
+        pair_wait   <= pair_wait - 4'd1;
+      end
+      if (request) begin
+        last_seen    <= 1'b0;
+        period_valid <= 1'b0;
+      end else if (pair_wait == 4'd1 && pair_usable && !pair_span[TIME_BITS-1]) begin
+        period_valid <= 1'b1;
+      end
+      if (mark_ready)  codes_held <= 1'b1;
+      else if (update) codes_held <= 1'b0;
+
+      if (request)                       wait_structured <= 1'b0;
+      else if (mode_wait && absent_full) wait_structured <= 1'b1;
+
+      // The span and the step's reference settle two bits a cycle
+      if (mark_ready && mark_in_window && (first_seen || period_valid)) begin
+        span_wait  <= 4'd10;
+        span_first <= ~first_seen;
+      end else if (span_wait != 4'd0) begin
+        span_wait  <= span_wait - 4'd1;
+      end
       span_ready <= (span_wait == 4'd1);
+
+      if (window_start)                                      first_seen <= 1'b0;
+      else if (mark_ready && mark_in_window && period_valid) first_seen <= 1'b1;
 
       if (clear_counts) end_armed <= 1'b0;
       else if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_armed <= 1'b1;
@@ -345,11 +373,11 @@ module turnip_cal #(
 
   always_ff @(posedge clock) begin
     if (mark_ready) begin
-      last_time     <= mark_time;
-      previous_time <= last_time;
+      last_time  <= mark_time;
+      prior_time <= last_time;
     end
-    last_recent <= last_age[STEP_LOG2-4:2] == '0;
-    if (window_start) reference_time <= last_recent ? previous_time : last_time;
+    if (pair_wait == 4'd1 && pair_usable && !pair_span[TIME_BITS-1]) period <= pair_span;
+    if (span_wait == 4'd1 && span_first) reference_time <= reference_difference;
   end
 
   always_ff @(posedge clock)
@@ -358,8 +386,14 @@ module turnip_cal #(
   turnip_cal_counter #(.WIDTH(STEP_LOG2 - 3)) age_counter (
     .clk(clock), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
 
+  turnip_cal_subtract #(.WIDTH(TIME_BITS)) pair_subtract (
+    .clk(clock), .minuend(last_time), .subtrahend(prior_time), .difference(pair_span));
+
+  turnip_cal_subtract #(.WIDTH(TIME_BITS)) reference_subtract (
+    .clk(clock), .minuend(mark_time), .subtrahend(period), .difference(reference_difference));
+
   turnip_cal_subtract #(.WIDTH(TIME_BITS)) span_subtract (
-    .clk(clock), .minuend(mark_time), .subtrahend(reference_time), .difference(span));
+    .clk(clock), .minuend(mark_time), .subtrahend(reference_time), .difference(span_marker));
 
   turnip_cal_same #(.WIDTH(LAP_BITS)) end_compare (
     .clk(clock), .first(laps), .second(LAP_BITS'(end_lap)), .same(end_equal));
