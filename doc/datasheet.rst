@@ -88,9 +88,9 @@ Calibration logic
 -----------------
 
 ``turnip_cal`` runs on ``hit_clk``, the hit tree's sixth leaf, and sets the codes of cells 1
-to 4 from the thermometer words. A word is taken on the falling edge of ``hit_clk``, when the
-flip-flops' SR latches hold their decision, and again on the rising edge against
-metastability. Cell k's count is the number of hits with its own bit set and the late cell's
+to 4 from the thermometer words. Every register runs on the falling edge of ``hit_clk``. A
+word is taken there, when the flip-flops' SR latches hold their decision, and again on the
+next falling edge against metastability. Cell k's count is the number of hits with its own bit set and the late cell's
 bit clear, so it holds the hits between edge k and edge 5, and bins are differences of these
 counts. Words with a bit out of order (11101, when falling edges cross) then add to no wrong
 bin.
@@ -123,7 +123,10 @@ bin.
    * - cal_error
      - output
      - calibration finished, but a code sits at 0 or 255, a final bin is more than 12 ps
-       from 50 ps, or a bin moved by more than 12 ps between the halves of the last step
+       from 50 ps, a bin moved by more than 12 ps between the halves of the last step, or
+       the last step saw a slowly sweeping or locked hit and did not end on a passage
+       marker; after a step that ended on a marker, the final bins are held to 6 ps and
+       the halves are not compared
 
 A calibration runs through these phases:
 
@@ -134,25 +137,45 @@ A calibration runs through these phases:
      - Hits
      - Action
    * - Bias wait
-     - 2^13
+     - 2^13, or until two passage markers and 2^15 at most
      - codes at 128 while vbp and vbc settle
    * - Search
-     - 9 steps of 2^15
+     - 9 steps of up to 2^15
      - successive approximation on the four cells at once, moves of 64, 32, 16, 8, 4, 4,
        2, 1 and 1 codes, the second move of 4 being redundant
    * - Fine
-     - 2 steps of 2^15
+     - 2 steps of up to 2^15
      - one code towards the target where a count is more than 32 hits (1.6 ps) off it
    * - Check
-     - 5 cycles
+     - 13 cycles
      - every bin of the last step, and its change between the step's two halves
 
 The count target of cell k is N (5 - k) / 32 with N hits a step, since a 50 ps bin is 1/32 of
-the period. A count below the target means a late edge, which takes more current and so a
-higher code. After every code change the first 64 hits are dropped, because the starving
-mirror's gate follows a new code over several periods. A calibration takes about 369,400 hits,
-which is about 924,000 cycles of 625 MHz at the slowest calibration hit rate of 250 MHz, against
-the specification's 1,048,576. The clock is never gated and the counters hold while idle.
+the period. Each cell's counter takes (4 - k) of every 32 hits counted away from its hits,
+so it holds the count less its target however long the step. A count below the target means
+a late edge, which takes more current and so a higher code. After every code change the
+first 64 hits are dropped, because the starving mirror's gate follows a new code over
+several periods. A calibration on random hits takes about 369,430 hits, which is about
+924,000 cycles of 625 MHz at the slowest calibration hit rate of 250 MHz, against the
+specification's 1,048,576. The clock is never gated and the counters hold while idle.
+
+A periodic hit near a simple fraction of 625 MHz moves its folded phase by a fraction of a
+picosecond a hit, and sweeps the period only a few times in a step. A step that is not a
+whole number of sweeps counts part of the period once more than the rest, and reads a bin
+there up to a third wide. Such a hit leaves bins 1 to 4 empty for long stretches, so the
+logic marks the start of each passage: the first hit inside after at least 128 hits
+outside and after more than 1/16 of the time since the last marker. The second rule passes
+over a hit that jitters back in at the edge it has just left. Markers repeat once a
+passage, but a code change moves them, so the passage's length is taken from the last two
+markers with no code change between them. Within a step, the first marker stands one
+passage after a reference of its own, and the second half of the step ends as many hits
+after a later marker as the step began after that reference, rounded up to a lap of 16
+hits. The step then holds whole passages. The bias wait goes on until two markers give the
+passage's length when it has seen the absence, for 2^15 hits at most. A hit locked to
+625 MHz by a larger ratio lands on a comb of phases in every bin and gives no marker. Its
+returns to the word 10000, whose edges calibration does not move, then repeat one pattern
+of up to eight intervals, and 512 repeats in a row mark the hit as locked. Random hits give
+neither a marker nor such a run.
 
 Counters are built from 4-bit segments joined by registered carries, and comparisons take two
 registered stages, so that the logic closes at 1.6 ns at the slow corner. The stock flow

@@ -47,8 +47,8 @@ test or run that covers it.
        still sets done.
      - serious
      - Hit requirement stated. A final count check sets cal_error instead of done.
-     - logic bench cases hit_locked_625, hit_exact_third, hit_500 and
-       hit_625_plus_100ppm, each ending in cal_error; random hits at every corner
+     - logic bench cases hit_locked_625, hit_exact_third and hit_500, each ending in
+       cal_error; random hits at every corner
    * - 5
      - therm settles 130 to 370 ps after the hit pin and was captured on the same rising
        edge, so a word can mix two hits.
@@ -111,10 +111,11 @@ test or run that covers it.
      - A 320 MHz hit from the same reference lands on only 64 phases 25 ps apart, so a bin
        from 26 to 51 ps meets its count target and done is set.
      - serious
-     - The hit phases within each step must cover the period evenly, with no gap above
-       1 ps. Stated at the hit port and checked in the calibration bench.
-     - datasheet hit requirements; logic bench case hit_320_same_reference, which the
-       bench flags
+     - A hit whose returns to the word 10000 repeat one pattern 512 times in a row in the
+       last step sets cal_error. One locked hit with a comb phase on the early cells'
+       falling edge still ends in done (open, in ``signoff/pending``).
+     - logic bench case hit_320_same_reference (done with good bins or cal_error); hit
+       sweep of locked hits
    * - R3
      - The hit port set no low time. At 80 % high only 320 ps are left for precharge and the
        half-cycle therm path, while the flow assumes 800 ps.
@@ -237,3 +238,9 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - ``make sweep`` makes its own venv, prints a line each minute, prints the edges and
        writes the plot whatever the rows say, then exits with the simulation's status.
      - ``tests/test_sweep_job.py`` on a committed sweep record
+   * - C10
+     - A periodic hit near a simple fraction of 625 MHz sweeps the period a few times a
+       step; done was set with a bin 17.6 ps off.
+     - serious
+     - Steps end on passage markers.
+     - logic bench periodic cases and hit sweep

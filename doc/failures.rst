@@ -384,6 +384,71 @@ Detailed routing cost
    placement, and a Metal2 adjustment of 0.8 bring the whole flow to 390 to 490 CPU s. That
    is over the 300 s aimed at, and more padding, a larger core and more threads did not help.
 
+Periodic hit near a simple fraction
+   A periodic hit a few tens to a few hundred ppm off 625 MHz, or off 312.5 or 416.7 MHz,
+   ended in done with a bin 12.5 to 17.6 ps from 50 ps. Over periodic hits every 5 ppm out
+   to 300 ppm from seven simple fractions of 625 MHz (``benches/logic/hit_sweep.py`` of commit
+   58fdf24 on the turnip_cal of commit 3f5ed78), 5 of 1,440 clocks did so at tt, 2 at
+   slow_cold and 3 at fast_hot, and 283 to 293 a corner ended in cal_error. Such a hit sweeps
+   the period only two to six
+   times in a step of 2^15 hits, so part of the period is counted once more than the rest,
+   and where both half steps are biased alike the final check passes. The 1 ps gap rule did
+   not see it, because every gap was under 0.1 ps. Steps now end on passage markers, and
+   counts are taken against the hits counted.
+
+Markers at the edge a hit leaves
+   The first markers took a hit in bin 1 after 128 hits outside bins 1 to 4. A hit that
+   drifts down enters through bin 4 and leaves through bin 1, so 312.5 MHz plus 65 ppm gave
+   no marker and ended in cal_error. Telling entry from exit by the bin of the last hit
+   inside failed in the first steps, where codes 1 to 4 are equal and bins 1 to 3 empty. A
+   marker is now any first hit inside after an absence of more than 1/16 of the time since
+   the last marker, which the jitter at the edge a hit leaves does not reach.
+
+Passage time across wide bins
+   In the search's second and third steps the wide bins held a hit near 291.7 MHz inside
+   throughout. The time since the last marker grew past any later absence, no marker was
+   taken again, and the hit ended in cal_error from 5 to 75 ppm off 291.7 MHz. That time now
+   starts again with a step that follows one without the absence.
+
+First step without a reference
+   At 625 MHz plus 100 ppm a passage takes 10,000 hits, and none started within the bias
+   wait of 2^13 hits. The first step was not aligned, its move of 64 took cell 1 the wrong
+   way, and the search could not reach code 146 again (cal_error with bin 1 at 33.6 ps). The
+   bias wait now holds for markers when it has seen the marker's absence.
+
+Reference across a code change
+   The first aligned steps took the last marker before a step as its reference. Markers
+   sit at edge 1 for a hit that sweeps up, and a new code1 moves them: at 625 MHz less
+   45 ppm the span from the previous step's marker came out 1,048 hits short of the
+   22,232-hit passage after code1 went from 128 to 192, cell 1's count read low, and the
+   search ran code1 up to 224. A step that began less than about 20 hits after its
+   reference could not end on a marker either. The passage's length now comes from two
+   markers at the same codes, and each step's first marker stands one passage after a
+   reference of its own.
+
+Lap tick of the marker timers
+   The decode of the time counter's last hit in a lap drove the enables of three counters
+   and missed setup by 106 ps at the slow corner (``make flow``). It is registered, and the
+   check's subtractions take two bits a cycle after one 4-bit segment met setup by 0.8 ps.
+
+Second therm register on the rising edge
+   The falling-edge therm register sat behind an inverter at the end of the clock tree,
+   about 180 ps later than the rising-edge registers, and the second therm register took
+   it within the 640 ps of a 60 % high time. With the markers' registers the tree grew,
+   and that path, which has no logic, met setup by 14 ps, then missed it by 13 and 4.7 ps
+   in the routes of three commits at the slow corner. Every register now runs on the
+   falling edge of the hit, so the second therm register takes the word a full period
+   after the first.
+
+Lock detector that counted breaks down
+   A hit locked to 625 MHz by 40/41, with a phase of its comb 0.65 ps from the early cells'
+   falling edge, breaks its pattern of returns to the word 10000 at random and never
+   repeats it 512 times in a row. Counting repeats up and breaks down caught it, but set
+   cal_error for 387 of 400 periodic hits drawn at random from 250 to 625 MHz, against 8
+   with runs (at tt, on uncommitted variants of the RTL of commit 770307c), because most
+   periodic hits repeat some pattern of returns for hundreds of returns. It was dropped,
+   and that locked hit stays open.
+
 Trim bench
 ----------
 

@@ -303,6 +303,7 @@ module turnip_cal #(
   logic [TIME_BITS-1:0]   pair_span;
   logic [TIME_BITS-1:0]   period;
   logic [3:0]             pair_wait;
+  logic                   pair_take;         // the period is loaded next cycle
   logic                   first_seen;        // a marker in this step
   logic                   span_first;
   logic [TIME_BITS-1:0]   reference_time;
@@ -311,6 +312,7 @@ module turnip_cal #(
   logic [TIME_BITS-1:0]   span, span_marker;  // hits within a lap do not move the end
   /* verilator lint_on UNUSEDSIGNAL */
   logic [3:0]             span_wait;
+  logic                   reference_take;
   logic                   span_ready;
   logic [END_BITS-1:0]    end_lap;
 
@@ -321,6 +323,8 @@ module turnip_cal #(
       last_clear      <= 1'b0;
       last_seen       <= 1'b0;
       pair_wait       <= 4'd0;
+      pair_take       <= 1'b0;
+      reference_take  <= 1'b0;
       codes_held      <= 1'b0;
       pair_usable     <= 1'b0;
       period_valid    <= 1'b0;
@@ -338,16 +342,17 @@ module turnip_cal #(
       if (mark_ready) begin
         last_seen   <= 1'b1;
         pair_usable <= last_seen & codes_held & ~last_age[STEP_LOG2-4];
-        pair_wait   <= 4'd10;
+        pair_wait   <= 4'd12;
       end else if (pair_wait != 4'd0) begin
         pair_wait   <= pair_wait - 4'd1;
       end
       if (request) begin
         last_seen    <= 1'b0;
         period_valid <= 1'b0;
-      end else if (pair_wait == 4'd1 && pair_usable && !pair_span[TIME_BITS-1]) begin
+      end else if (pair_take) begin
         period_valid <= 1'b1;
       end
+      pair_take <= (pair_wait == 4'd2) & pair_usable & ~pair_span[TIME_BITS-1];
       if (mark_ready)  codes_held <= 1'b1;
       else if (update) codes_held <= 1'b0;
 
@@ -356,12 +361,13 @@ module turnip_cal #(
 
       // The span and the step's reference settle two bits a cycle
       if (mark_ready && mark_in_window && (first_seen || period_valid)) begin
-        span_wait  <= 4'd10;
+        span_wait  <= 4'd12;
         span_first <= ~first_seen;
       end else if (span_wait != 4'd0) begin
         span_wait  <= span_wait - 4'd1;
       end
-      span_ready <= (span_wait == 4'd1);
+      span_ready     <= (span_wait == 4'd1);
+      reference_take <= (span_wait == 4'd2) & span_first;
 
       if (window_start)                                      first_seen <= 1'b0;
       else if (mark_ready && mark_in_window && period_valid) first_seen <= 1'b1;
@@ -376,8 +382,8 @@ module turnip_cal #(
       last_time  <= mark_time;
       prior_time <= last_time;
     end
-    if (pair_wait == 4'd1 && pair_usable && !pair_span[TIME_BITS-1]) period <= pair_span;
-    if (span_wait == 4'd1 && span_first) reference_time <= reference_difference;
+    if (pair_take)      period <= pair_span;
+    if (reference_take) reference_time <= reference_difference;
   end
 
   always_ff @(posedge clock)

@@ -1,6 +1,6 @@
 # Calibration logic and its benches
 
-`turnip_cal` (rtl/turnip_cal.sv) runs on the hit clock and sets the codes of cells 1 to 4 from the thermometer words of the five sense flip-flops. The word is taken on the falling edge of `hit_clk`, when the SR latches hold the decision, and again on the rising edge. Cell k's count is the number of hits with therm[k-1] set and therm[4] clear, so it holds the hits between edge k and the late edge, and a bin is the difference of two counts. Out-of-order words such as 11101 then fall into no wrong bin.
+`turnip_cal` (rtl/turnip_cal.sv) runs on the hit clock and sets the codes of cells 1 to 4 from the thermometer words of the five sense flip-flops. Every register runs on the falling edge of `hit_clk`. The word is taken there, when the SR latches hold the decision, and again on the next falling edge. Cell k's count is the number of hits with therm[k-1] set and therm[4] clear, so it holds the hits between edge k and the late edge, and a bin is the difference of two counts. Out-of-order words such as 11101 then fall into no wrong bin.
 
 A rising edge of the synchronised `start` begins a calibration, and a new one restarts it and clears `done` and `cal_error`. `start` must be seen high on at least two hits. The clock is never gated and the counters hold while idle.
 
@@ -8,7 +8,7 @@ A rising edge of the synchronised `start` begins a calibration, and a new one re
 
 | Phase | Hits | What is done |
 |---|---|---|
-| Bias wait | 2^13, or up to the first passage marker | codes at 128 while the bias settles |
+| Bias wait | 2^13, or until two passage markers and 2^15 at most | codes at 128 while the bias settles |
 | Search | 9 steps of up to 2^15 | successive approximation on the four cells at once, moves of 64, 32, 16, 8, 4, 4, 2, 1 and 1 codes |
 | Fine | 2 steps of up to 2^15 | one code towards the target when a count is more than 32 off it |
 | Check | 13 cycles | every bin of the last step, and its change between the two half steps |
@@ -22,8 +22,9 @@ A bin is the difference of two cell counts, taken in the check by a subtraction 
 A code-density count is fair only when the hit phases fill the period evenly over the step. A periodic hit near a simple fraction of 625 MHz moves its folded phase by a fraction of a picosecond a hit and sweeps the period only a few times a step, so a step that is not a whole number of sweeps counts part of the period once more than the rest. turnip_cal therefore lines its steps up with the sweeps:
 
 - Such a hit leaves bins 1 to 4 empty for long stretches. A passage marker is the first hit in bins 1 to 4 after at least 128 hits outside them and after more than 1/16 of the last passage. The second rule drops a hit that is leaving and jitters back in at the edge it left. Random hits give no marker.
-- The time of every marker is read from a free-running hit counter. The last marker before a step starts is its reference. A marker in the step lies a whole number of passages after it, so the second half of the step ends on the lap of 16 hits that follows the same number of hits after that marker as the step began after its reference. The step then holds whole passages, within 16 hits.
-- When the bias wait sees the absence of a marker but no marker, it goes on until the first one, for 2^15 hits at most, so that the first step has a reference.
+- The time of every marker is read from a free-running hit counter. Markers repeat once a passage, but a code change moves them, because they sit at an edge that calibration moves. The passage's length is the span of the last two markers with no code change between them.
+- Within a step, the first marker stands one passage after a reference of its own. A later marker lies a whole number of passages after that reference, so the second half of the step ends on the lap of 16 hits that follows the same number of hits after that marker as the step began after the reference. The step then holds whole passages, within 16 hits.
+- When the bias wait sees the absence of a marker, it goes on until two markers give the passage's length, for 2^15 hits at most, so that the first step can end on a marker too.
 - A hit locked to 625 MHz by a larger ratio (40/41, say) lands on a comb of phases in every bin and gives no marker. The hits with the word 10000, between the late cell's rising and the early cells' falling edges, return in a pattern of up to eight intervals while such a comb stands still. An interval equal to the one m returns earlier 512 times in a row, for any m from 1 to 8, marks the hit as locked.
 
 `cal_error` is set instead of `done` when a code ends at 0 or 255, when a bin of the last step is more than 12 ps from 50 ps, when a bin differs by more than 12 ps between the two halves of the last step, or when the last step saw the marker absence or a locked hit and did not end on a marker. A step that ended on a marker is not compared between its halves, which are unequal by design, and its bins take 6 ps as the tolerance in place of 12, because such a step has at least half the hits. The check uses the counts of the last step, taken before its one-code move.
