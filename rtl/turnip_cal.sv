@@ -238,10 +238,9 @@ module turnip_cal #(
   end
 
   // Hit time, free running. The upper part moves once a lap and has settled by the
-  // lap's fourth hit, where a marker's time is read, less the hits waited.
+  // lap's fourth hit, so a marker early in a lap reads it a few hits later.
   logic [TIME_BITS-5:0] time_high;
-  logic                 mark_wait;
-  logic [2:0]           mark_delay;
+  logic                 high_wait;         // upper part not yet read
   logic                 mark_ready;
   logic                 mark_in_window;
   logic [TIME_BITS-1:0] mark_time;
@@ -265,28 +264,25 @@ module turnip_cal #(
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
-      mark_wait      <= 1'b0;
-      mark_delay     <= 3'd0;
+      high_wait      <= 1'b0;
       mark_ready     <= 1'b0;
       mark_in_window <= 1'b0;
     end else begin
-      mark_ready <= 1'b0;
-      if (marker) mark_in_window <= counting;
-      if (marker || mark_wait) begin
-        if (time_low[3:2] != 2'b00) begin
-          mark_ready <= 1'b1;
-          mark_wait  <= 1'b0;
-        end else begin
-          mark_wait  <= 1'b1;
-          mark_delay <= marker ? 3'd1 : mark_delay + 3'd1;
-        end
+      mark_ready <= (marker && time_low >= 4'd3) || (high_wait && time_low == 4'd3);
+      if (marker) begin
+        mark_in_window <= counting;
+        high_wait      <= (time_low < 4'd3);
+      end else if (time_low == 4'd3) begin
+        high_wait      <= 1'b0;
       end
     end
   end
 
-  always_ff @(posedge clock)
-    if ((marker || mark_wait) && time_low[3:2] != 2'b00)
-      mark_time <= {time_high, time_low - {1'b0, marker ? 3'd0 : mark_delay}};
+  always_ff @(posedge clock) begin
+    if (marker) mark_time[3:0] <= time_low;
+    if ((marker && time_low >= 4'd3) || (high_wait && time_low == 4'd3))
+      mark_time[TIME_BITS-1:4] <= time_high;
+  end
 
   // Markers repeat once a passage, whatever the codes, but a code change moves them
   // along, so a step finds its own. The period is the span of the last two markers with
