@@ -444,7 +444,7 @@ module turnip_cal #(
   for (genvar m = 0; m < 8; m++) begin : pattern
     assign run_long[m] = runs[RUN_BITS*m + RUN_BITS - 1];
 
-    always_ff @(posedge clock) if (late_event) repeats[m] <= interval == intervals[8*m +: 8];
+    always_ff @(posedge clock) repeats[m] <= interval == intervals[8*m +: 8];
 
     turnip_cal_counter #(.WIDTH(RUN_BITS)) run_counter (
       .clk(clock), .clear(repeats_valid & ~repeats[m]), .up(repeats_valid & repeats[m] & ~run_long[m]),
