@@ -501,6 +501,7 @@ module turnip_cal #(
     logic [BIN_BITS-1:0] value;
     logic       search_below, fine_below, fine_not_above;
     logic       below, above;
+    logic       take_raised, take_lowered;   // the update, decided a cycle ahead
     logic [23:0] code_stage, move_stage;
     logic [31:0] sum_stage, difference_stage;
     logic [3:0]  carry_stage, borrow_stage;
@@ -573,10 +574,14 @@ module turnip_cal #(
       if (!reset_n) begin
         codes[8*k +: 8] <= START_CODE;
         rail[k]         <= 1'b0;
+        take_raised     <= 1'b0;
+        take_lowered    <= 1'b0;
       end else begin
-        if (request)                codes[8*k +: 8] <= START_CODE;
-        else if (update && below)   codes[8*k +: 8] <= raised;
-        else if (update && above)   codes[8*k +: 8] <= lowered;
+        take_raised  <= ~request & state[FLUSH] & flush_end & below;
+        take_lowered <= ~request & state[FLUSH] & flush_end & above & ~below;
+        if (request)           codes[8*k +: 8] <= START_CODE;
+        else if (take_raised)  codes[8*k +: 8] <= raised;
+        else if (take_lowered) codes[8*k +: 8] <= lowered;
         rail[k] <= (code == 8'd0) || (code == 8'd255);
       end
     end
