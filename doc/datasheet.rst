@@ -73,13 +73,61 @@ The hit pin must be high for 40 to 60 % of its period. At the low end the fallin
 capture of therm has 640 ps at 625 MHz, and at the high end the StrongARM latches have
 640 ps to precharge.
 
-For calibration the hit phases must cover the 1.6 ns period evenly. Within each search step
-of 2^15 hits, no gap between adjacent hit phases (folded into one period) may exceed 1 ps.
-Random hits meet this. A clock related to 625 MHz by a small ratio does not: a 320 MHz hit
-from the same reference lands on only 64 phases, 25 ps apart. The logic cannot see phase,
-so it would set done there. The logic bench checks the phases of each step and flags such a
-source. A hit locked to 625 MHz, an exact third of it, 500 MHz and 625 MHz plus 100 ppm end in
-cal_error through the final check.
+Calibration counts hits by their phase against 625 MHz, so it ends in done only where the
+hit phases fill the period evenly over a step. Random hits do. A periodic hit does unless it
+sweeps the period too slowly, which happens near a simple fraction of 625 MHz. There the
+logic ends each step on whole sweeps (see Calibration logic), and it sets cal_error, not
+done, where it cannot: when a sweep is longer than about 16,000 hits, or the hit is locked.
+Periodic hits every 5 ppm out to 300 ppm either side of seven fractions of 625 MHz (1,440
+clocks a corner from 250 to 625 MHz, first hit at 430 and 1230 ps, seed 107) ended as below
+(``make hit-sweep``, model, at commit 741a12b). Every other clock ended in done with every
+bin within 5.4 ps of 50 ps at tt, 4.2 ps at slow_cold and 6.3 ps at fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Near
+     - Below and above it, cal_error at tt (ppm)
+     - At slow_cold (ppm)
+     - At fast_hot (ppm)
+   * - 250 MHz
+     - above: 5 to 15
+     - above: 5 to 10
+     - above: 5 to 15
+   * - 291.7 MHz
+     - below: 10 to 35, 45 to 70; above: 5 to 35, 45 to 75
+     - below: 5 to 10, 30 to 40, 60 to 75; above: 5 to 15, 30 to 45, 55 to 75
+     - below: 5 to 35, 45 to 75; above: 5 to 35, 45 to 75
+   * - 312.5 MHz
+     - below: 5 to 25, 50; above: 5 to 25, 35
+     - below: 5 to 20, 35; above: 5 to 25, 40
+     - below: 5 to 25; above: 5 to 25, 35
+   * - 375 MHz
+     - below: 5 to 10, 20, 230; above: 5 to 20
+     - below: 5, 20, 255; above: 5, 15 to 20
+     - below: 5 to 15; above: 5 to 20, 225
+   * - 416.7 MHz
+     - below: 5, 15, 35; above: 5 to 15, 25, 35
+     - below: 5 to 10; above: 5 to 15, 35, 45
+     - below: 5, 15, 145; above: 5 to 10, 25, 250
+   * - 500 MHz
+     - below: 5 to 10; above: 5, 15, 300
+     - below: 5; above: 5, 15
+     - below: 5; above: 5
+   * - 625 MHz
+     - below: 5 to 30, 40 to 50, 75, 100 to 105
+     - below: 5 to 30, 40 to 45, 65 to 75
+     - below: 5 to 30, 40 to 50, 65 to 70, 125
+
+A listed offset ended in cal_error for at least one of the two first hits. Near 291.7 MHz
+(seven hit phases a sweep) and within about 30 ppm of 625 MHz, 25 ppm of 312.5 MHz and 15
+ppm of 250 MHz, cal_error is the rule. Hits locked to 625 MHz by q/(q + 1), q from 9 to 200
+at two first hits half a comb step apart (``benches/logic/hit_sweep.py --clocks locked`` at
+the same commit), ended in cal_error 149 to 154 times out of 384 a corner, and in done with
+every bin within 9.6 ps, except 40/41 with its first hit at 450 ps at tt, which ended in done
+with a bin 18.5 ps off (see Open items). Of 400 periodic hits drawn from 250 to 625 MHz
+(``--clocks drawn``), 392 to 395 a corner ended in done with every bin within 4.8 ps, and the
+rest in cal_error.
 
 Calibration must start at least 3 us after ibias is applied (see Bias start-up). The logic
 then waits 2^13 hits more.
@@ -179,12 +227,13 @@ neither a marker nor such a run.
 
 Counters are built from 4-bit segments joined by registered carries, and comparisons take two
 registered stages, so that the logic closes at 1.6 ns at the slow corner. The stock flow
-(``make flow``) places and routes 4,080 cells, 897 of them flip-flops, with the hit clock at
-1.6 ns, a 5 % derate early and late, and every half-cycle path timed at 40 and 60 % high time.
+(``make flow``) places and routes 5,175 cells, 1,428 of them flip-flops, with the hit clock
+at 1.6 ns, a 5 % derate early and late, and the half-cycle path from therm timed at 40 and
+60 % high time.
 therm is constrained against the falling edge with an input delay of 0.61 ns at most (the
 flip-flop's settling within 10 % of a rail, 600 ps after the hit at slow_cold, plus 10 ps of
 leaf skew) and 0.075 ns at least (the earliest change at fast and hot, less the skew).
-Slack from ``make flow`` on the tree of commit bf0f8c4 (routed, RC extracted, each corner
+Slack from ``make flow`` on the tree of commit ea698f2 (routed, RC extracted, each corner
 loaded alone):
 
 .. list-table::
@@ -194,23 +243,23 @@ loaded alone):
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow, 40 %
-     - 0.064
-     - 0.255
+     - 0.094
+     - 0.223
    * - slow, 60 %
-     - 0.042
-     - 0.171
+     - 0.094
+     - 0.223
    * - fast, 40 %
-     - 0.156
-     - 0.105
+     - 0.107
+     - 0.092
    * - fast, 60 %
-     - 0.387
-     - 0.105
+     - 0.427
+     - 0.092
 
-The route has no violations. The worst setup path is the second therm register
-(``therm_fall`` to ``therm_sync``) at slow with 60 % high time, which has no logic on it. Its
-42 ps of slack is also all the time a metastable first stage gets to resolve at that corner.
-A therm bit that is still moving at the falling edge comes from a hit within about 1 ps of an
-edge, which the count treats as noise either way.
+The route has no violations. The worst setup path runs from the last-step flag of the
+sequence to the lap timer at slow. The second therm register takes the first a full period
+later, which is the time a metastable first stage gets to resolve. A therm bit that is still
+moving at the falling edge comes from a hit within about 1 ps of an edge, which the count
+treats as noise either way.
 
 Channel performance
 -------------------
@@ -470,9 +519,11 @@ A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,0
 ``make model-seeds`` calibrates 200 draws of the model at each corner, with mismatch drawn from
 the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
 sigmas) around the fitted sets in ``model/params``. Every one of the 600 draws ended in done,
-in at most 926,000 cycles. Figures from ``benches/logic/model_seeds.py --samples 200 --jobs 8``
-run at each corner on the parameter sets of ``make model-params`` at commit 3fdc6fb (model
-figures; the figures do not depend on the number of jobs):
+in at most 984,876 cycles. The longest is a fast_hot draw in which random hits happened to
+leave bins 1 to 4 empty for 128 hits in a row during the bias wait, which then ran on to 2^15
+hits; it gave no marker and its steps ran at full length. Figures from ``benches/logic/model_seeds.py --samples 200 --jobs 5`` run
+at each corner on the parameter sets of ``make model-params`` of commit 3fdc6fb, with the
+logic of commit ea698f2 (model figures; the figures do not depend on the number of jobs):
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +534,7 @@ figures; the figures do not depend on the number of jobs):
      - fast_hot
    * - Worst bin's error, 99th percentile (ps)
      - 4.33
-     - 4.54
+     - 4.70
      - 4.40
    * - Worst bin's error, largest of 200 (ps)
      - 4.72
@@ -944,6 +995,8 @@ bear on this datasheet:
 - On the drawn slice the code-0 edge comes 826 ps after the phase pin at slow_cold, past
   the phase's fall at 800 ps, and in the running state the flip-flop does not decide on
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
+- A hit locked to 625 MHz by 40/41, with a phase of its comb 0.65 ps from the early cells'
+  falling edge, ended in done with a bin 18.5 ps off at tt (see Hit requirements).
 - The trim run costs 363 to 524 CPU s in CI at commit 78f9db4 and the flow 326 s. The
   same decks cost 478 to 651 s and 492 s in the CI run at commit 0b47209, over the 400 and
   300 s aimed at (see the run cost note).

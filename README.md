@@ -91,8 +91,9 @@ as installed on the machine.
 
 The calibration has its own targets. `make trim CORNER=tt` runs one trim run (the channel
 characterised, the model fitted, calibrated in Verilator and checked on the channel), `make
-logic` the Verilator bench's cases in `tests/cases/logic`, `make reset` the Icarus reset
-test, and `make flow` the OpenROAD flow with its timing. `make model-params` fits the
+logic` the Verilator bench's cases in `tests/cases/logic` and periodic hits every 50 ppm
+near simple fractions of 625 MHz, `make hit-sweep` the same hits every 5 ppm, `make reset`
+the Icarus reset test, and `make flow` the OpenROAD flow with its timing. `make model-params` fits the
 model's parameters at the three corners into `model/params`, and `make model-seeds`
 calibrates 200 mismatch draws of the model at each corner. `make cell`, `make jitter`,
 `make blocks`, `make bias-settle`, `make crossings` and `make mismatch` run the other
@@ -112,7 +113,7 @@ with its reason.
 |---|---|
 | `circuits/` | One SPICE subcircuit a block: `phase_buffer`, `bias_mirror`, `current_dac`, `delay_cell`, `cell_load`, `hit_tree`, `sense_flop`, and the levels `turnip_slice` and `turnip_channel` |
 | `layout/` | The Magic script that draws `turnip_slice` from the kit's device generators (`make layout`), and the configuration that extracts it (`make extract`) |
-| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, `slice`, `trim`, block, crossing and mismatch benches), their Python post-processing, the trim command, the Verilator logic bench, the Icarus reset test and the main job `sweep_job.py` |
+| `benches/` | ngspice decks (`sweep`, `cell`, `jitter`, `slice`, `trim`, block, crossing and mismatch benches), their Python post-processing, the trim command, the Verilator logic bench with its periodic-hit sweep, the Icarus reset test and the main job `sweep_job.py` |
 | `rtl/` | `turnip_cal`, the code-density calibration logic |
 | `model/` | The real-number SystemVerilog model of the channel and its fitted parameters at the three corners |
 | `flow/` | The script and settings that take `turnip_cal` through the stock OpenROAD flow and time it |
