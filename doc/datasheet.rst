@@ -55,7 +55,8 @@ divided by the swing (``signoff sim benches/blocks.toml pins`` at each corner, s
      -
    * - code5_0 to code5_7
      - input
-     - fixed 8-bit code of the fifth cell, from pins
+     - fixed 8-bit code of the fifth cell, from pins, tied to 145 (every figure here is at
+       145)
      -
    * - therm0 to therm4
      - output
