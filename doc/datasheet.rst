@@ -412,7 +412,7 @@ edge anywhere from 338.9 to 350.9 ps at tt. The path
 jitter the model adds at each hit is the jitter bench's figure at that corner (1.02, 1.36 and
 0.94 ps), and is not drawn again for each sample.
 
-Bins are from ``bash .ci/run`` on a clean clone at commit 0b47209 (the trim runs of
+Bins are from ``bash .ci/run`` on a clean clone at commit 1f6ee1a (the trim runs of
 ``signoff run signoff/turnip.toml``: tt, slow_cold and fast_hot without mismatch, and seeds 1
 to 8 at tt). The hand-set codes are 145, 116, 93 and 75, with code5 at 145 throughout. The
 table was printed by ``doc/trim_tables.py`` from those run folders.
@@ -433,90 +433,90 @@ table was printed by ``doc/trim_tables.py`` from those run folders.
      - 49.9, 49.9, 50.2, 49.8
      - 50.1, 49.8, 49.8, 50.9
      - 0.90
-     - 923262
+     - 923279
    * - slow_cold
      - 50.3, 48.4, 46.8, 56.9
      - 141, 114, 91, 73
      - 48.3, 49.4, 47.8, 51.5
      - 49.2, 49.1, 46.9, 51.8
      - 0.98
-     - 923262
+     - 923279
    * - fast_hot
      - 44.2, 43.7, 41.4, 70.3
      - 144, 112, 87, 67
      - 49.7, 50.0, 49.9, 48.6
      - 49.0, 49.6, 50.4, 49.1
      - 0.76
-     - 923262
+     - 923279
    * - tt seed 1
      - 54.5, 58.3, 25.1, 70.0
      - 138, 114, 95, 68
      - 48.9, 50.1, 49.4, 50.1
      - 49.7, 49.2, 49.3, 50.6
      - 0.78
-     - 923811
+     - 923827
    * - tt seed 2
      - 41.6, 50.4, 38.9, 73.2
      - 139, 107, 88, 66
      - 49.4, 45.8, 52.5, 48.6
      - 48.5, 46.9, 52.3, 48.3
      - 0.65
-     - 923957
+     - 923973
    * - tt seed 3
      - 37.6, 62.0, 34.9, 76.2
      - 136, 102, 88, 65
      - 50.1, 48.8, 50.9, 48.9
      - 50.8, 47.6, 50.4, 52.2
      - 2.22
-     - 924393
+     - 924412
    * - tt seed 4
      - 36.1, 39.9, 25.8, 106.9
      - 139, 102, 78, 53
      - 53.1, 49.0, 51.8, 46.8
      - 54.3, 45.6, 53.7, 48.0
      - 2.45
-     - 922857
+     - 922875
    * - tt seed 5
      - 50.9, 33.1, 41.9, 72.0
      - 145, 118, 86, 67
      - 47.5, 52.1, 47.8, 50.6
      - 47.5, 52.0, 48.5, 50.9
      - 0.69
-     - 925312
+     - 925334
    * - tt seed 6
      - 29.2, 49.4, 32.4, 86.2
      - 147, 105, 84, 61
      - 50.3, 51.0, 49.5, 49.1
      - 51.4, 51.7, 48.5, 50.5
      - 1.97
-     - 924993
+     - 925013
    * - tt seed 7
      - 40.9, 34.9, 66.3, 59.3
      - 142, 108, 81, 71
      - 50.9, 47.3, 50.2, 48.8
      - 52.8, 45.0, 51.6, 48.3
      - 1.77
-     - 922867
+     - 922888
    * - tt seed 8
      - 28.6, 42.7, 34.0, 79.0
      - 155, 112, 86, 64
      - 48.2, 50.8, 48.4, 49.7
      - 48.3, 50.2, 48.6, 49.7
      - 0.63
-     - 924286
+     - 924306
 
 The worst calibrated bin is 4.2 ps from 50 ps on the model (seed 2) and 5.0 ps on the
 extracted channel (seed 7), against 12 and 18 ps. Model and channel edges agree within
 0.98 ps at the three corners (slow_cold), against 3 ps, and within 2.45 ps over the eight
 seeds. The fit's largest residual is 0.86 ps, and the chosen codes keep at least 53 codes
 from either rail. Seed 6 searched one flip-flop a second time and seed 8 three. Each run
-took 478 to 651 CPU s on the 8-core machine beside the other runs.
+took 238 to 340 CPU s on the 8-core machine beside the other runs.
 
 With the hand-set codes and no mismatch the extracted sweep reads bins of 45, 40, 45 and
 70 ps at tt, 50, 50, 45 and 55 ps at slow_cold and 45, 45, 40 and 70 ps at fast_hot, in 5 ps
 steps (see Channel performance), close to the model's figures in the table.
 
-A calibration takes 922,857 to 925,312 cycles of 625 MHz at 250 MHz, against 1,048,576.
+A calibration takes 922,875 to 925,334 cycles of 625 MHz at 250 MHz, against 1,048,576.
 ``make model-seeds`` calibrates 200 draws of the model at each corner, with mismatch drawn from
 the spreads of the mismatch section (2 % a DAC unit, the slice delay and flip-flop offset
 sigmas) around the fitted sets in ``model/params``. Every one of the 600 draws ended in done,
@@ -998,6 +998,7 @@ bear on this datasheet:
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
 - A hit locked to 625 MHz by 40/41, with a phase of its comb 0.65 ps from the early cells'
   falling edge, ended in done with a bin 18.5 ps off at tt (see Hit requirements).
-- The trim run costs 363 to 524 CPU s in CI at commit 78f9db4 and the flow 326 s. The
-  same decks cost 478 to 651 s and 492 s in the CI run at commit 0b47209, over the 400 and
-  300 s aimed at (see the run cost note).
+- The flow costs 597 CPU s in CI at commit 1f6ee1a, with the passage markers and the lock
+  detector in the logic, over the 300 s aimed at. The trim runs cost 238 to 340 s in that
+  run, against 478 to 651 s for the same decks at commit 0b47209 and 400 s aimed at (see
+  the run cost note).

@@ -107,6 +107,14 @@ sum that CI prints: 8270 CPU s (138 CPU minutes), 1643 s of wall time, with the 
 At commit 72ac149, which added two tests of that sum, CI cost 6717 CPU s (112 CPU minutes)
 in 1320 s of wall time, the same decks again, so the machine's spread shows once more.
 
+At commit 1f6ee1a the logic bench also calibrates 432 periodic hits near simple fractions of
+625 MHz, and the logic has grown by the passage markers and the lock detector. CI on a clean
+clone cost 7722 CPU s (129 CPU minutes) in 1625 s of wall time. The logic bench took 442 s
+(25 s before), its planted fault 392 s (22 s) and the flow 597 s (326 s at 78f9db4, for 5,175
+cells against 4,080). The unchanged decks ran lighter than at 78f9db4: the sweep 1615 s, the
+cell bench 823 s, the trim runs 3007 s for eleven runs (238 to 340 s each) and the trim fault
+487 s. The slice configuration took 139 s and its fault 111 s.
+
 The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
 713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
 0.01 ps and the same power. The rest of the fall from 206 minutes is the machine. The
