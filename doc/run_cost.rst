@@ -113,7 +113,10 @@ clone cost 7722 CPU s (129 CPU minutes) in 1625 s of wall time. The logic bench 
 (25 s before), its planted fault 392 s (22 s) and the flow 597 s (326 s at 78f9db4, for 5,175
 cells against 4,080). The unchanged decks ran lighter than at 78f9db4: the sweep 1615 s, the
 cell bench 823 s, the trim runs 3007 s for eleven runs (238 to 340 s each) and the trim fault
-487 s. The slice configuration took 139 s and its fault 111 s.
+487 s. The slice configuration took 139 s and its fault 111 s. CI ran once more at commit
+8fdac93, which changed only documents: 6198 CPU s (103 CPU minutes) in 1252 s of wall time,
+with the logic bench at 310 s, its fault at 331 s, the flow at 457 s and the trim runs at
+2731 s, the machine's spread again.
 
 The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
 713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
