@@ -78,7 +78,10 @@ Calibration counts hits by their phase against 625 MHz, so it ends in done only 
 hit phases fill the period evenly over a step. Random hits do. A periodic hit does unless it
 sweeps the period too slowly, which happens near a simple fraction of 625 MHz. There the
 logic ends each step on whole sweeps (see Calibration logic), and it sets cal_error, not
-done, where it cannot: when a sweep is longer than about 20,000 hits, or the hit is locked.
+done, where it cannot, as when a sweep is longer than about 20,000 hits or the hit is locked.
+The sweep below covered only the seven fractions in its table. Near other fractions whose
+hits land on a few phases, such as 333.3 MHz (8/15 of 625 MHz), calibration can also end in
+cal_error with much shorter sweeps.
 Periodic hits every 5 ppm out to 300 ppm either side of seven fractions of 625 MHz (1,440
 clocks a corner from 250 to 625 MHz, first hit at 430 and 1230 ps, seed 107) ended as below
 (``make hit-sweep``, model, at commit 741a12b). Every other clock ended in done with every
