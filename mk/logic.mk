@@ -8,10 +8,13 @@ LOGIC_SOURCES := rtl/turnip_cal.sv model/turnip_model.sv benches/logic/turnip_be
 
 logic-build: $(LOGIC_DIR)/turnip_bench
 
-# -O3 without -march=native, so the binary runs on any machine that builds it
+# -O3 without -march=native, so the binary runs on any machine that builds it. Registers
+# without a reset start at 0, or at a power-up state drawn from N with
+# +verilator+rand+reset+2 +verilator+seed+N.
 $(LOGIC_DIR)/turnip_bench: $(LOGIC_SOURCES) mk/logic.mk
 	mkdir -p $(LOGIC_DIR)
 	$(VERILATOR) --binary --timing --timescale 1ps/1fs -O3 -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-ZERODLY \
+	  --x-assign unique --x-initial unique \
 	  --top-module turnip_bench --Mdir $(LOGIC_DIR)/obj -o $(CURDIR)/$@ \
 	  -CFLAGS -O2 $(LOGIC_SOURCES) > $(LOGIC_DIR)/build.log 2>&1 \
 	  || { tail -30 $(LOGIC_DIR)/build.log; exit 1; }

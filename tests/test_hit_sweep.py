@@ -92,3 +92,16 @@ def test_a_bench_that_fails_did_not_run(tmp_path):
 def test_a_log_without_verdict_did_not_run(tmp_path):
     bench = fake_bench(tmp_path, "code1 = 146\n")
     assert sweep.run_one(bench, "params.txt", 107, 1600.272, 1230.0) == {"ran": False}
+
+
+def test_a_power_up_state_draws_the_registers_without_a_reset(tmp_path):
+    arguments = tmp_path / "arguments.txt"
+    script = tmp_path / "bench"
+    script.write_text(f"#!/bin/sh\necho \"$@\" >> {arguments}\ncat <<'EOF'\n"
+                      + BENCH_OUTPUT.format(done=1, error=0, bin_error="2.381") + "EOF\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    sweep.run_one(str(script), "params.txt", 107, 1600.272, 1230.0)
+    sweep.run_one(str(script), "params.txt", 107, 1600.272, 1230.0, state=3)
+    plain, drawn = arguments.read_text().splitlines()
+    assert "verilator" not in plain
+    assert drawn.split()[:2] == ["+verilator+rand+reset+2", "+verilator+seed+3"]

@@ -52,9 +52,12 @@ def random_clocks(count, seed):
     return result
 
 
-def run_one(bench, params, seed, hit_period, phase):
+def run_one(bench, params, seed, hit_period, phase, state=0):
+    """One calibration; state N > 0 draws the power-up values of the registers without a reset."""
     command = [bench, f"+params={params}", "+hits=periodic", f"+hit_period_ps={hit_period:.6f}",
                f"+hit_phase_ps={phase}", f"+seed={seed}", "+expect=any"]
+    if state:
+        command[1:1] = ["+verilator+rand+reset+2", f"+verilator+seed+{state}"]
     finished = subprocess.run(command, capture_output=True, text=True)
     values = {}
     for line in finished.stdout.splitlines():
@@ -84,6 +87,8 @@ def main():
     parser.add_argument("--top-ppm", type=int, default=300)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--seed", type=int, default=107)
+    parser.add_argument("--power-up-states", type=int, nargs="+", default=[0],
+                        help="power-up states of the registers without a reset, 0 for all at 0")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/hit_sweep")
     arguments = parser.parse_args()
@@ -99,16 +104,17 @@ def main():
             sweep = random_clocks(arguments.count, 2026)
         else:
             sweep = clocks(arguments.step_ppm, arguments.top_ppm)
+        sweep = [clock + (state,) for clock in sweep for state in arguments.power_up_states]
         with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(
-                lambda clock: run_one(arguments.bench, params, arguments.seed, clock[1], clock[2]), sweep))
+                lambda clock: run_one(arguments.bench, params, arguments.seed, *clock[1:]), sweep))
 
         # OUTCOMES
-        rows = ["clock,hit_period_ps,hit_phase_ps,outcome,model_bin_error_ps,cal_cycles,codes"]
+        rows = ["clock,hit_period_ps,hit_phase_ps,power_up_state,outcome,model_bin_error_ps,cal_cycles,codes"]
         done = [r for r in results if r["ran"] and r["done"] and not r["cal_error"]]
         errors = [r for r in results if r["ran"] and r["cal_error"] and not r["done"]]
         corner_misses = 0
-        for (label, hit_period, phase), result in zip(sweep, results):
+        for (label, hit_period, phase, state), result in zip(sweep, results):
             if not result["ran"]:
                 outcome = "did not run"
             elif result["done"] == result["cal_error"]:
@@ -119,18 +125,19 @@ def main():
                    or (outcome == "done" and (result["bin_error"] > BIN_LIMIT_PS or result["cycles"] > CYCLE_LIMIT)))
             if bad:
                 corner_misses += 1
-                print(f"miss sweep {corner} {label} first hit {phase:.1f} ps: {outcome}"
+                print(f"miss sweep {corner} {label} first hit {phase:.1f} ps"
+                      + (f" state {state}" if state else "") + f": {outcome}"
                       + (f", bin error {result['bin_error']:.2f} ps, {result['cycles']} cycles" if result["ran"] else ""))
             if result["ran"]:
-                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{outcome},{result['bin_error']:.3f},"
+                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{state},{outcome},{result['bin_error']:.3f},"
                             f"{result['cycles']},{result['codes']}")
             else:
-                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{outcome},,,")
+                rows.append(f"{label},{hit_period:.6f},{phase:.1f},{state},{outcome},,,")
         (out / f"{corner}.csv").write_text("\n".join(rows) + "\n")
 
         worst = max((r["bin_error"] for r in done), default=float("nan"))
         longest = max((r["cycles"] for r in done), default=0)
-        print(f"sweep {corner}: clocks {len(sweep)}, done {len(done)} with worst bin error {worst:.2f} ps "
+        print(f"sweep {corner}: runs {len(sweep)}, done {len(done)} with worst bin error {worst:.2f} ps "
               f"and at most {longest} cycles, cal_error {len(errors)}, misses {corner_misses}")
         misses += corner_misses
 

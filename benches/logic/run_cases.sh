@@ -12,12 +12,13 @@ failures=0
 broken=0
 
 for case_file in "$case_dir"/*.txt; do
-  name=$(basename "$case_file" .txt)
-  log=$log_dir/$name.log
-  cases=$((cases + 1))
+  case_name=$(basename "$case_file" .txt)
 
   # CASE TO PLUSARGS
+  # power_up_states FIRST-LAST runs the case once from each of those power-up states of
+  # the registers without a reset; without it they start at 0
   arguments=()
+  states=(0)
   bad_line=""
   while read -r key value extra; do
     [[ -z "$key" || "$key" == \#* ]] && continue
@@ -25,31 +26,48 @@ for case_file in "$case_dir"/*.txt; do
       bad_line="$key $value $extra"
       break
     fi
-    if [[ -z "$value" || "$value" == \#* ]]; then
+    if [[ "$key" == power_up_states ]]; then
+      if [[ ! "$value" =~ ^([1-9][0-9]*)-([1-9][0-9]*)$ ]] || (( BASH_REMATCH[2] < BASH_REMATCH[1] )); then
+        bad_line="$key $value"
+        break
+      fi
+      states=($(seq "${BASH_REMATCH[1]}" "${BASH_REMATCH[2]}"))
+    elif [[ -z "$value" || "$value" == \#* ]]; then
       arguments+=("+$key")
     else
       arguments+=("+$key=$value")
     fi
   done < "$case_file"
   if [[ -n "$bad_line" ]]; then
-    echo "miss $name: case line '$bad_line' is not a key and a value"
+    echo "miss $case_name: case line '$bad_line' is not a key and a value"
+    cases=$((cases + 1))
     failures=$((failures + 1))
     broken=1
     continue
   fi
 
   # RUN AND JUDGE
-  if ! "$binary" "${arguments[@]}" > "$log" 2>&1; then
-    echo "miss $name: the bench did not run ($(grep -m1 -i 'fatal\|error' "$log"))"
-    failures=$((failures + 1))
-    broken=1
-    continue
-  fi
-  if ! grep -q '^case_pass = 1$' "$log"; then
-    reason=$(grep -m1 '^miss:' "$log" | sed 's/^miss: //')
-    echo "miss $name: ${reason:-no verdict in the log}"
-    failures=$((failures + 1))
-  fi
+  for state in "${states[@]}"; do
+    name=$case_name
+    power_up=()
+    if [[ $state != 0 ]]; then
+      name="$case_name state $state"
+      power_up=(+verilator+rand+reset+2 "+verilator+seed+$state")
+    fi
+    log=$log_dir/${name// /_}.log
+    cases=$((cases + 1))
+    if ! "$binary" "${power_up[@]}" "${arguments[@]}" > "$log" 2>&1; then
+      echo "miss $name: the bench did not run ($(grep -m1 -i 'fatal\|error' "$log"))"
+      failures=$((failures + 1))
+      broken=1
+      continue
+    fi
+    if ! grep -q '^case_pass = 1$' "$log"; then
+      reason=$(grep -m1 '^miss:' "$log" | sed 's/^miss: //')
+      echo "miss $name: ${reason:-no verdict in the log}"
+      failures=$((failures + 1))
+    fi
+  done
 done
 
 if [[ $cases -eq 0 ]]; then
@@ -62,7 +80,7 @@ if [[ -n $sweep_step_ppm ]]; then
   sweep_log=$log_dir/hit_sweep.log
   sweep_misses=""
   if python3 benches/logic/hit_sweep.py --bench "$binary" --step-ppm "$sweep_step_ppm" --jobs 2 \
-       --out "$log_dir/hit_sweep" > "$sweep_log" 2>&1; then
+       --power-up-states 0 1 --out "$log_dir/hit_sweep" > "$sweep_log" 2>&1; then
     sweep_misses=$(sed -n 's/^sweep_misses = \([0-9][0-9]*\)$/\1/p' "$sweep_log")
   fi
   grep '^miss \|^sweep ' "$sweep_log"

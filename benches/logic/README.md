@@ -55,11 +55,11 @@ The parameter sets in model/params are the trim bench's fits at the three corner
 
 ## Bench
 
-`make logic-build` builds build/logic/turnip_bench with Verilator. With `+trim` it runs one calibration on random hits and prints the figures the trim bench reads (see its command line there). Without it, the bench runs one case from plusargs, and `make logic` runs every case file in tests/cases/logic through benches/logic/run_cases.sh, which prints a line for each miss and `failures`, `cases` and `cpu_s`. A case that can't run counts as a miss and makes the command fail.
+`make logic-build` builds build/logic/turnip_bench with Verilator. Its registers without a reset start at 0, or at power-up state N with `+verilator+rand+reset+2 +verilator+seed+N`, which draws each of them from N. With `+trim` it runs one calibration on random hits and prints the figures the trim bench reads (see its command line there). Without it, the bench runs one case from plusargs, and `make logic` runs every case file in tests/cases/logic through benches/logic/run_cases.sh, which prints a line for each miss and `failures`, `cases` and `cpu_s`. A case that can't run counts as a miss and makes the command fail.
 
 Random hits are at least 1.6 ns apart with an exponential excess that sets the mean rate, and each stays high for 40 to 60 % of the time to the next hit. The bench folds the hit phases of every block of 2^15 hits after the request into the period and flags the source when a gap between neighbours exceeds 1 ps. The flag is printed with the largest gap and decides no outcome.
 
-`make logic` also runs `benches/logic/hit_sweep.py` on the same binary. It calibrates each corner's parameter set with periodic hits 50 to 300 ppm either side of 250, 291.7, 312.5, 375, 416.7, 500 and 625 MHz in steps of 50 ppm, kept inside 250 to 625 MHz, with the first hit at 430 and 1230 ps, seed 107 and outcome any. It prints each corner's number of clocks, the done outcomes with their worst bin error and longest calibration, and the cal_error outcomes, and every done with a bin more than 12 ps off or over 1,048,576 cycles counts as a miss. `make hit-sweep` runs the same in steps of 5 ppm (1,440 clocks a corner) and writes each corner's outcomes to build/hit_sweep.
+`make logic` also runs `benches/logic/hit_sweep.py` on the same binary. It calibrates each corner's parameter set with periodic hits 50 to 300 ppm either side of 250, 291.7, 312.5, 375, 416.7, 500 and 625 MHz in steps of 50 ppm, kept inside 250 to 625 MHz, with the first hit at 430 and 1230 ps, seed 107 and outcome any, from the all-zero start and from power-up state 1. It prints each corner's number of runs, the done outcomes with their worst bin error and longest calibration, and the cal_error outcomes, and every done with a bin more than 12 ps off or over 1,048,576 cycles counts as a miss. `make hit-sweep` runs the same in steps of 5 ppm (1,440 clocks a corner) from the all-zero start and writes each corner's outcomes to build/hit_sweep. `--power-up-states` names the states a sweep runs from.
 
 A case file holds one key and value a line, and `#` starts a comment.
 
@@ -70,6 +70,7 @@ A case file holds one key and value a line, and `#` starts a comment.
 | hit_mhz | 250 | mean rate of random hits |
 | hit_period_ps, hit_phase_ps | | period and first phase of periodic hits |
 | seed | 1 | seed of hits and jitter |
+| power_up_states | | FIRST-LAST, runs the case once from each of these power-up states |
 | code5 | 145 | code of the fifth cell |
 | start_hits | 0 | hits after which start drops (0 holds it) |
 | drop_hits, raise_hits | 0 | hits after the request at which start drops and rises again |
