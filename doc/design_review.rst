@@ -244,3 +244,9 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - serious
      - Steps end on passage markers.
      - logic bench periodic cases and hit sweep
+   * - C11
+     - The markers' laps counter had no reset. From half the power-up states, 250 MHz plus
+       100 ppm ended in cal_error.
+     - serious
+     - History registers reset, and the laps cleared at every start.
+     - logic cases and sweep from power-up states

@@ -449,6 +449,18 @@ Lock detector that counted breaks down
    periodic hits repeat some pattern of returns for hundreds of returns. It was dropped,
    and that locked hit stays open.
 
+Passage laps without a reset
+   The counter of laps since a passage started had no reset and was cleared only by a
+   marker or by a step that followed one without an absence. Coming up at 2048 or more it
+   never counted and never cleared, because a marker needs an absence of at least that many
+   hits and the absence count stops at 2048, so a periodic hit ran every step to full length
+   and ended in cal_error. The logic bench, built with random power-up values, showed it at
+   tt: 250 MHz plus and less 100 ppm ended in cal_error from power-up states 1, 3, 4 and 5 of
+   eight, and a second request after such a calibration failed again. Every counter, and
+   every other register that carries history from hit to hit and is not cleared at a start
+   request, now has the reset, and a start request also clears the laps. The same runs then give the codes, cycles and bins of the
+   all-zero start from every state tried.
+
 Trim bench
 ----------
 

@@ -26,6 +26,9 @@ module turnip_cal #(
   // The slow corner leaves room for only a few gates between flip-flops at 1.6 ns, so
   // counts are built from 4-bit segments joined by registered carries, comparisons take
   // two registered stages, and a high-fanout clear is handed on from counter to counter.
+  // Every counter, and every other register that carries history from hit to hit and
+  // is not cleared at a start request, is reset, so that no power-up value reaches a
+  // calibration. Pipeline stages and registers loaded before they are read are not.
   localparam int SAR_STEPS     = 9;
   localparam int LAST_STEP     = SAR_STEPS + FINE_STEPS - 1;
   localparam int BIN_BITS      = STEP_LOG2 + 2;
@@ -178,7 +181,7 @@ module turnip_cal #(
   always_ff @(posedge clock) laps_clear <= timer_restart;
 
   turnip_cal_counter #(.WIDTH(LAP_BITS)) lap_counter (
-    .clk(clock), .clear(laps_clear), .up(lap_end & timing), .down(1'b0), .value(laps));
+    .clk(clock), .rst_n(reset_n), .clear(laps_clear), .up(lap_end & timing), .down(1'b0), .value(laps));
 
   turnip_cal_equal #(.WIDTH(LAP_BITS), .LIMIT(LAP_BITS'(WAIT_LAPS - 1))) wait_compare (
     .clk(clock), .value(laps), .equal(wait_equal));
@@ -196,8 +199,8 @@ module turnip_cal #(
   // after 2^ABSENT_LOG2 hits outside. Random hits practically never give one. A hit that
   // leaves jitters back in for a while, so the absence must also exceed 1/16 of the
   // time since the last marker, which a hit that jitters at the edge it left does not.
-  // That time starts again with a step that follows one without any such absence, when
-  // wider bins held the hit inside throughout.
+  // That time starts again at a start request, and with a step that follows one without
+  // any such absence, when wider bins held the hit inside throughout.
   logic [3:0]           time_low;
   logic                 lap_tick;          // last hit of a time lap
   logic                 episode_up, age_up;
@@ -214,12 +217,16 @@ module turnip_cal #(
   assign absent_full = |absent[11:ABSENT_LOG2];
 
   turnip_cal_counter #(.WIDTH(12)) absent_counter (
-    .clk(clock), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
+    .clk(clock), .rst_n(reset_n), .clear(cell_hit[0]), .up(~absent[11]), .down(1'b0), .value(absent));
 
   turnip_cal_counter #(.WIDTH(12)) episode_counter (
-    .clk(clock), .clear(episode_clear), .up(episode_up), .down(1'b0), .value(episode));
+    .clk(clock), .rst_n(reset_n), .clear(episode_clear), .up(episode_up), .down(1'b0), .value(episode));
 
-  always_ff @(posedge clock) if (cell_hit[0]) episode_laps <= episode;
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n)         episode_laps <= 12'd0;
+    else if (request)     episode_laps <= 12'd0;
+    else if (cell_hit[0]) episode_laps <= episode;
+  end
 
   turnip_cal_at_least #(.WIDTH(12)) long_compare (
     .clk(clock), .value(absent), .limit(episode_laps), .at_least(absent_long));
@@ -231,7 +238,8 @@ module turnip_cal #(
       absence_in_step <= 1'b0;
     end else begin
       marker          <= cell_hit[0] & absent_full & absent_long;
-      episode_clear   <= (cell_hit[0] & absent_full & absent_long) | (window_start & ~absence_in_step);
+      episode_clear   <= (cell_hit[0] & absent_full & absent_long) | (window_start & ~absence_in_step) |
+                         request;
       if (window_start)     absence_in_step <= 1'b0;
       else if (absent_full) absence_in_step <= 1'b1;
     end
@@ -260,7 +268,7 @@ module turnip_cal #(
   end
 
   turnip_cal_counter #(.WIDTH(TIME_BITS - 4)) time_counter (
-    .clk(clock), .clear(1'b0), .up(lap_tick), .down(1'b0), .value(time_high));
+    .clk(clock), .rst_n(reset_n), .clear(1'b0), .up(lap_tick), .down(1'b0), .value(time_high));
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
@@ -386,7 +394,7 @@ module turnip_cal #(
     if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_lap <= span[STEP_LOG2-2:4];
 
   turnip_cal_counter #(.WIDTH(STEP_LOG2 - 3)) age_counter (
-    .clk(clock), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
+    .clk(clock), .rst_n(reset_n), .clear(last_clear), .up(age_up), .down(1'b0), .value(last_age));
 
   turnip_cal_subtract #(.WIDTH(TIME_BITS)) pair_subtract (
     .clk(clock), .minuend(last_time), .subtrahend(prior_time), .difference(pair_span));
@@ -422,11 +430,16 @@ module turnip_cal #(
   assign late_hit = therm_sync == 5'b10000;
 
   turnip_cal_counter #(.WIDTH(8)) late_counter (
-    .clk(clock), .clear(late_hit), .up(~&since_late), .down(1'b0), .value(since_late));
+    .clk(clock), .rst_n(reset_n), .clear(late_hit), .up(~&since_late), .down(1'b0), .value(since_late));
 
-  always_ff @(posedge clock) begin
-    interval <= since_late;
-    if (late_event) intervals <= {intervals[55:0], interval};
+  always_ff @(posedge clock or negedge reset_n) begin
+    if (!reset_n) begin
+      interval  <= 8'd0;
+      intervals <= 64'd0;
+    end else begin
+      interval <= since_late;
+      if (late_event) intervals <= {intervals[55:0], interval};
+    end
   end
 
   always_ff @(posedge clock or negedge reset_n) begin
@@ -447,8 +460,8 @@ module turnip_cal #(
     always_ff @(posedge clock) repeats[m] <= interval == intervals[8*m +: 8];
 
     turnip_cal_counter #(.WIDTH(RUN_BITS)) run_counter (
-      .clk(clock), .clear(repeats_valid & ~repeats[m]), .up(repeats_valid & repeats[m] & ~run_long[m]),
-      .down(1'b0), .value(runs[RUN_BITS*m +: RUN_BITS]));
+      .clk(clock), .rst_n(reset_n), .clear(repeats_valid & ~repeats[m]),
+      .up(repeats_valid & repeats[m] & ~run_long[m]), .down(1'b0), .value(runs[RUN_BITS*m +: RUN_BITS]));
   end
 
   // COUNTS
@@ -481,11 +494,11 @@ module turnip_cal #(
     end
 
     turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) cell_counter (
-      .clk(clock), .clear(clear_chain[2*k]),
+      .clk(clock), .rst_n(reset_n), .clear(clear_chain[2*k]),
       .up(cell_up), .down(share_down), .value(cell_count[BIN_BITS*k +: BIN_BITS]));
 
     turnip_cal_counter #(.WIDTH(BIN_BITS), .PRESET(BIN_BITS'(BIN_OFFSET))) gap_counter (
-      .clk(clock), .clear(clear_chain[2*k+1]),
+      .clk(clock), .rst_n(reset_n), .clear(clear_chain[2*k+1]),
       .up(gap_up), .down(gap_down), .value(gap_count[BIN_BITS*k +: BIN_BITS]));
   end
 
@@ -782,6 +795,7 @@ module turnip_cal_counter #(
   parameter logic [WIDTH-1:0] PRESET = '0
 ) (
   input  logic             clk,
+  input  logic             rst_n,
   input  logic             clear,
   input  logic             up,
   input  logic             down,
@@ -803,8 +817,12 @@ module turnip_cal_counter #(
     assign increment = (s == 0) ? up & ~down : carry[(s + SEGMENTS - 1) % SEGMENTS];
     assign decrement = (s == 0) ? down & ~up : borrow[(s + SEGMENTS - 1) % SEGMENTS];
 
-    always_ff @(posedge clk) begin
-      if (clear) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        bits      <= PRESET[4*s +: BITS];
+        carry[s]  <= 1'b0;
+        borrow[s] <= 1'b0;
+      end else if (clear) begin
         bits      <= PRESET[4*s +: BITS];
         carry[s]  <= 1'b0;
         borrow[s] <= 1'b0;
