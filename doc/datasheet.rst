@@ -158,7 +158,8 @@ bin.
      - buffered hit from the channel, clocks every register
    * - rst_n
      - input
-     - asynchronous reset, released synchronously inside
+     - asynchronous reset, released synchronously inside; it must be asserted once after
+       power-up
    * - start
      - input
      - level request, synchronised inside; a new rising edge restarts calibration and
@@ -210,6 +211,9 @@ first 64 hits are dropped, because the starving mirror's gate follows a new code
 several periods. A calibration on random hits takes about 369,430 hits, which is about
 924,000 cycles of 625 MHz at the slowest calibration hit rate of 250 MHz, against the
 specification's 1,048,576. The clock is never gated and the counters hold while idle.
+Between them, the reset and a start request clear every counter and every register that
+carries history from hit to hit, so no power-up value of a flip-flop reaches a calibration. In the logic bench every power-up state tried
+gave the codes, cycles and bins of the all-zero start (see Hit requirements).
 
 A periodic hit near a simple fraction of 625 MHz moves its folded phase by a fraction of a
 picosecond a hit, and sweeps the period only a few times in a step. A step that is not a

@@ -245,8 +245,8 @@ listed in ``signoff/pending`` with its figure. No limit was eased.
      - Steps end on passage markers.
      - logic bench periodic cases and hit sweep
    * - C11
-     - The markers' laps counter had no reset. From half the power-up states, 250 MHz plus
-       100 ppm ended in cal_error.
+     - The markers' laps counter had no reset. From half the power-up states 250 MHz plus
+       100 ppm failed.
      - serious
-     - History registers reset, and the laps cleared at every start.
+     - History registers reset, laps cleared at a start, end compare settled first.
      - logic cases and sweep from power-up states

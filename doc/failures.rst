@@ -456,10 +456,17 @@ Passage laps without a reset
    hits and the absence count stops at 2048, so a periodic hit ran every step to full length
    and ended in cal_error. The logic bench, built with random power-up values, showed it at
    tt: 250 MHz plus and less 100 ppm ended in cal_error from power-up states 1, 3, 4 and 5 of
-   eight, and a second request after such a calibration failed again. Every counter, and
-   every other register that carries history from hit to hit and is not cleared at a start
-   request, now has the reset, and a start request also clears the laps. The same runs then give the codes, cycles and bins of the
+   eight, and a second request after such a calibration failed again. Every register that
+   carries a count or history from hit to hit is now reset or cleared at a start request,
+   and the laps are both. The new cases then gave the codes, cycles and bins of the
    all-zero start from every state tried.
+
+End compare before it settled
+   With the laps reset, the 5 ppm sweep from power-up state 1 still differed from the
+   all-zero start on two clocks at tt, both ending in done. At 375 MHz less 260 ppm the
+   first step's second half ended one lap in, not on its marker, because the end compare
+   takes two cycles to see a new end lap and matched the last one, 0 from the all-zero
+   start, against laps just cleared. The step's end now waits for the compare to settle.
 
 Trim bench
 ----------

@@ -26,9 +26,9 @@ module turnip_cal #(
   // The slow corner leaves room for only a few gates between flip-flops at 1.6 ns, so
   // counts are built from 4-bit segments joined by registered carries, comparisons take
   // two registered stages, and a high-fanout clear is handed on from counter to counter.
-  // Every counter, and every other register that carries history from hit to hit and
-  // is not cleared at a start request, is reset, so that no power-up value reaches a
-  // calibration. Pipeline stages and registers loaded before they are read are not.
+  // Every register that carries a count or history from hit to hit is reset or cleared
+  // at a start request, so that no power-up value reaches a calibration. Pipeline stages
+  // and registers loaded before they are read are neither.
   localparam int SAR_STEPS     = 9;
   localparam int LAST_STEP     = SAR_STEPS + FINE_STEPS - 1;
   localparam int BIN_BITS      = STEP_LOG2 + 2;
@@ -117,6 +117,7 @@ module turnip_cal #(
   logic       code_at_rail;
   logic       timer_restart;
   logic       end_armed;
+  logic       end_settled;     // end compare holds the new end lap
   logic       window_start;
   logic       period_valid;
   logic       wait_structured;
@@ -169,12 +170,12 @@ module turnip_cal #(
       // A hit that sweeps slowly holds the bias wait until two passage markers give its
       // period, so that the first step can end on a marker too; 2^15 hits at most
       if (lap_armed && mode_wait && wait_equal) wait_over <= 1'b1;
-      last_marked <= lap_armed & mode_half & second_half & end_armed & end_equal;
+      last_marked <= lap_armed & mode_half & second_half & end_settled & end_equal;
       last_lap    <= lap_armed & ((mode_wait & (wait_equal | wait_over) &
                                    (~wait_structured | period_valid)) |
                                   (mode_wait & limit_equal) |
                                   (mode_half & half_equal) | (mode_skip & skip_equal) |
-                                  (mode_half & second_half & end_armed & end_equal));
+                                  (mode_half & second_half & end_settled & end_equal));
     end
   end
 
@@ -319,6 +320,7 @@ module turnip_cal #(
   logic                   reference_take;
   logic                   span_ready;
   logic [END_BITS-1:0]    end_lap;
+  logic [1:0]             end_delay;
 
   assign span = span_first ? period : span_marker;
 
@@ -338,6 +340,7 @@ module turnip_cal #(
       span_wait       <= 4'd0;
       span_ready      <= 1'b0;
       end_armed       <= 1'b0;
+      end_delay       <= 2'b00;
     end else begin
       last_clear <= mark_ready;
       span_ready <= 1'b0;
@@ -376,10 +379,16 @@ module turnip_cal #(
       if (window_start)                                      first_seen <= 1'b0;
       else if (mark_ready && mark_in_window && period_valid) first_seen <= 1'b1;
 
+      // The end compare takes two cycles to see a new end lap, and until then it may
+      // match the last one against laps just cleared
       if (clear_counts) end_armed <= 1'b0;
       else if (span_ready && span[TIME_BITS-1:STEP_LOG2-1] == 2'b01) end_armed <= 1'b1;
+      if (clear_counts) end_delay <= 2'b00;
+      else              end_delay <= {end_delay[0], end_armed};
     end
   end
+
+  assign end_settled = end_delay[1];
 
   always_ff @(posedge clock) begin
     if (mark_ready) begin

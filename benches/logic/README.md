@@ -33,7 +33,7 @@ A calibration on random hits takes about 369,430 hits, which is 926,000 cycles o
 
 The logic must close timing at 1.6 ns at the slow corner, where clock to output and setup of a flip-flop alone take about 0.5 ns and a gate with its load about 0.25 ns. Counts are therefore built from 4-bit segments joined by registered carries and borrows (turnip_cal_counter), comparisons with constants take two registered stages (turnip_cal_less, turnip_cal_equal), and so do the few between two registers (turnip_cal_at_least, turnip_cal_same), a bin is subtracted one 4-bit segment a cycle (turnip_cal_subtract), the candidate codes are summed two bits a stage, and the clear of the counters is handed from counter to counter a cycle apart instead of fanning out from one flip-flop. Hit windows are timed in laps of 16 hits, and the last lap is known several hits before it ends.
 
-Every counter, and every other register that carries history from hit to hit and is not cleared at a start request, is reset, so that no power-up value of a flip-flop reaches a calibration. A start request also clears the time since the last passage, which otherwise stops at 2048 laps while the logic is idle. The therm capture, the pipeline stages and the registers that are loaded before they are read have no reset.
+Every register that carries a count or history from hit to hit is reset or cleared at a start request, so that no power-up value of a flip-flop reaches a calibration. The time since the last passage is both, because it otherwise stops at 2048 laps while the logic is idle. The therm capture, the pipeline stages and the registers that are loaded before they are read have no reset.
 
 | Parameter | Default | Meaning |
 |---|---|---|
