@@ -84,8 +84,10 @@ hits land on a few phases, such as 333.3 MHz (8/15 of 625 MHz), calibration can 
 cal_error with much shorter sweeps.
 Periodic hits every 5 ppm out to 300 ppm either side of seven fractions of 625 MHz (1,440
 clocks a corner from 250 to 625 MHz, first hit at 430 and 1230 ps, seed 107) ended as below
-(``make hit-sweep``, model, at commit 741a12b). Every other clock ended in done with every
-bin within 5.4 ps of 50 ps at tt, 4.2 ps at slow_cold and 6.3 ps at fast_hot.
+(``benches/logic/hit_sweep.py --power-up-states 0 1``, model, at commit bc794da). Every
+other clock ended in done with every bin within 5.4 ps of 50 ps at tt, 4.2 ps at slow_cold
+and 6.3 ps at fast_hot. Each clock ended with the same codes, bins and cycles from the
+all-zero start and from power-up state 1 of the registers without a reset.
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +129,11 @@ A listed offset ended in cal_error for at least one of the two first hits. Near 
 (seven hit phases a sweep) and within about 30 ppm of 625 MHz, 25 ppm of 312.5 MHz and 15
 ppm of 250 MHz, cal_error is the rule. Hits locked to 625 MHz by q/(q + 1), q from 9 to 200
 at two first hits half a comb step apart (``benches/logic/hit_sweep.py --clocks locked`` at
-the same commit), ended in cal_error 149 to 154 times out of 384 a corner, and in done with
-every bin within 9.6 ps, except 40/41 with its first hit at 450 ps at tt, which ended in done
-with a bin 18.5 ps off (see Open items). Of 400 periodic hits drawn from 250 to 625 MHz
-(``--clocks drawn``), 392 to 395 a corner ended in done with every bin within 4.8 ps, and the
-rest in cal_error.
+the same commit and from the same two states), ended in cal_error 149 to 153 times out of 384
+a corner, and in done with every bin within 10.1 ps, except 40/41 with its first hit at
+450 ps at tt, which ended in done with a bin 18.5 ps off (see Open items). Of 400 periodic
+hits drawn from 250 to 625 MHz (``--clocks drawn``), 392 to 395 a corner ended in done with
+every bin within 4.8 ps, and the rest in cal_error.
 
 Calibration must start at least 3 us after ibias is applied (see Bias start-up). The logic
 then waits 2^13 hits more.
@@ -235,13 +237,13 @@ neither a marker nor such a run.
 
 Counters are built from 4-bit segments joined by registered carries, and comparisons take two
 registered stages, so that the logic closes at 1.6 ns at the slow corner. The stock flow
-(``make flow``) places and routes 5,175 cells, 1,428 of them flip-flops, with the hit clock
+(``make flow``) places and routes 5,178 cells, 1,430 of them flip-flops, with the hit clock
 at 1.6 ns, a 5 % derate early and late, and the half-cycle path from therm timed at 40 and
 60 % high time.
 therm is constrained against the falling edge with an input delay of 0.61 ns at most (the
 flip-flop's settling within 10 % of a rail, 600 ps after the hit at slow_cold, plus 10 ps of
 leaf skew) and 0.075 ns at least (the earliest change at fast and hot, less the skew).
-Slack from ``make flow`` on the tree of commit ea698f2 (routed, RC extracted, each corner
+Slack from ``make flow`` on the tree of commit bc794da (routed, RC extracted, each corner
 loaded alone):
 
 .. list-table::
@@ -251,20 +253,20 @@ loaded alone):
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow, 40 %
-     - 0.094
-     - 0.223
+     - 0.060
+     - 0.232
    * - slow, 60 %
-     - 0.094
-     - 0.223
+     - 0.060
+     - 0.216
    * - fast, 40 %
-     - 0.107
-     - 0.092
+     - 0.103
+     - 0.097
    * - fast, 60 %
-     - 0.427
-     - 0.092
+     - 0.423
+     - 0.097
 
-The route has no violations. The worst setup path runs from the last-step flag of the
-sequence to the lap timer at slow. The second therm register takes the first a full period
+The route has no violations. The worst setup path runs from the sequence's count state to
+the lap timer's window end at slow, and the reset's worst recovery check has 0.091 ns. The second therm register takes the first a full period
 later, which is the time a metastable first stage gets to resolve. A therm bit that is still
 moving at the falling edge comes from a hit within about 1 ps of an edge, which the count
 treats as noise either way.
