@@ -1007,7 +1007,7 @@ bear on this datasheet:
   code 0 at slow_cold or fast_hot. Code 0 lies outside the calibrated window.
 - A hit locked to 625 MHz by 40/41, with a phase of its comb 0.65 ps from the early cells'
   falling edge, ended in done with a bin 18.5 ps off at tt (see Hit requirements).
-- The flow costs 597 CPU s in CI at commit 1f6ee1a, with the passage markers and the lock
-  detector in the logic, over the 300 s aimed at. The trim runs cost 238 to 340 s in that
+- The flow cost 597 CPU s in CI at commit 1f6ee1a, with the passage markers and the lock
+  detector in the logic, and 322 s at commit 4eb72cf, over the 300 s aimed at. The trim runs cost 238 to 340 s in that
   run, against 478 to 651 s for the same decks at commit 0b47209 and 400 s aimed at (see
   the run cost note).

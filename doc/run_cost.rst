@@ -118,6 +118,12 @@ cell bench 823 s, the trim runs 3007 s for eleven runs (238 to 340 s each) and t
 with the logic bench at 310 s, its fault at 331 s, the flow at 457 s and the trim runs at
 2731 s, the machine's spread again.
 
+At commit 4eb72cf the logic bench runs 45 case runs, 24 of them from power-up states of the
+registers without a reset, and its 50 ppm sweep from the all-zero start and from power-up
+state 1 (864 runs). CI on a clean clone cost 6554 CPU s (109 CPU minutes) in 1351 s of wall
+time. The logic bench took 607 s and its planted fault 800 s, the flow 322 s, the trim runs
+2478 s, the sweep 996 s and the cell bench 623 s.
+
 The sweep's change is measured side by side: at tt on the tree of commit 28d18b9 it took
 713 CPU s with the flip-flops and 561 s without, 21 % less, with the same bins within
 0.01 ps and the same power. The rest of the fall from 206 minutes is the machine. The

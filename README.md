@@ -23,7 +23,7 @@ SystemVerilog (`turnip_cal`), clocked by the hit, trims cells 1 to 4 so that cel
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone at commit 1f6ee1a (`signoff run` on
+Figures from `bash .ci/run` on a clean clone at commit 4eb72cf (`signoff run` on
 `signoff/slice.toml` and `signoff/turnip.toml`). The slice (delay cell, DAC and flip-flop) is
 drawn, and every channel bench simulates its extracted netlist in all five positions. The
 phase buffers, bias mirror and hit tree are schematics with estimated wire loads, which is
@@ -50,10 +50,10 @@ faults caught.
 | Bins on the extracted channel at the model's codes (trim_channel_bins) | within 18 ps of 50 ps | 3.10 ps | slow_cold | met |
 | The same, eight mismatch seeds (trim_channel_bins_mismatch) | within 18 ps | 5.03 ps | seed 7 | met |
 | Model against transistors on bin edges at equal codes (trim_agreement) | at most 3 ps | 0.98 ps | slow_cold | met |
-| Verilator bench of the calibration logic (logic_bench) | 0 failed checks | 0 of 21 cases and 432 periodic hits | | met |
+| Verilator bench of the calibration logic (logic_bench) | 0 failed checks | 0 of 45 case runs and 864 periodic-hit runs | | met |
 | Icarus reset test (logic_reset) | 0 unknown outputs | 0 | | met |
 | Flow: hit clock period, derate (flow_period, flow_derate) | 1.6 ns, at least 5 % | 1.6 ns, 5 % | | met |
-| Flow: setup and hold slack, slow and fast, 40 and 60 % high (flow_setup, flow_hold) | at least 0 | 0.094 ns, 0.092 ns | slow, fast | met |
+| Flow: setup and hold slack, slow and fast, 40 and 60 % high (flow_setup, flow_hold) | at least 0 | 0.060 ns, 0.097 ns | slow, fast | met |
 | Flow: routing violations (flow_route) | 0 | 0 | | met |
 | Drawn slice alone, span (slice_span) | at least 160 ps | 511 ps | tt | met |
 | Drawn slice alone, step across six DAC carries (slice_carry_step, the project's own) | at most 6 ps | 2.18 ps | slow_cold | met |
@@ -85,7 +85,7 @@ could not be measured. `make sweep CORNER=slow_cold` runs another corner.
 draws and extracts the slice (`make extract`, with Magic), builds the Verilator bench of the
 calibration logic (`make logic-build`), then runs `signoff run` on each configuration in
 `signoff/` and prints `signoff/pending`. It then prints the CPU seconds of every run, bench
-by bench, and their sum (129 CPU minutes at commit 1f6ee1a, against a ceiling of 200). It
+by bench, and their sum (109 CPU minutes at commit 4eb72cf, against a ceiling of 200). It
 needs Verilator, Icarus Verilog, Yosys, OpenROAD and the OpenROAD flow scripts (`FLOW_HOME`)
 as installed on the machine.
 
