@@ -214,8 +214,10 @@ several periods. A calibration on random hits takes about 369,430 hits, which is
 924,000 cycles of 625 MHz at the slowest calibration hit rate of 250 MHz, against the
 specification's 1,048,576. The clock is never gated and the counters hold while idle.
 Between them, the reset and a start request clear every counter and every register that
-carries history from hit to hit, so no power-up value of a flip-flop reaches a calibration. In the logic bench every power-up state tried
-gave the codes, cycles and bins of the all-zero start (see Hit requirements).
+carries history from hit to hit, so no power-up value of a flip-flop reaches a calibration.
+In the logic bench every power-up state tried gave the codes, cycles and bins of the
+all-zero start: its cases from states 1 to 8 (``make logic-run``) and the periodic-hit sweeps
+from state 1 (see Hit requirements), at commit bc794da.
 
 A periodic hit near a simple fraction of 625 MHz moves its folded phase by a fraction of a
 picosecond a hit, and sweeps the period only a few times in a step. A step that is not a
@@ -266,10 +268,10 @@ loaded alone):
      - 0.097
 
 The route has no violations. The worst setup path runs from the sequence's count state to
-the lap timer's window end at slow, and the reset's worst recovery check has 0.091 ns. The second therm register takes the first a full period
-later, which is the time a metastable first stage gets to resolve. A therm bit that is still
-moving at the falling edge comes from a hit within about 1 ps of an edge, which the count
-treats as noise either way.
+the lap timer's window end at slow, and the reset's worst recovery check has 0.091 ns. The
+second therm register takes the first a full period later, which is the time a metastable
+first stage gets to resolve. A therm bit that is still moving at the falling edge comes from
+a hit within about 1 ps of an edge, which the count treats as noise either way.
 
 Channel performance
 -------------------
@@ -1008,6 +1010,6 @@ bear on this datasheet:
 - A hit locked to 625 MHz by 40/41, with a phase of its comb 0.65 ps from the early cells'
   falling edge, ended in done with a bin 18.5 ps off at tt (see Hit requirements).
 - The flow cost 597 CPU s in CI at commit 1f6ee1a, with the passage markers and the lock
-  detector in the logic, and 322 s at commit 4eb72cf, over the 300 s aimed at. The trim runs cost 238 to 340 s in that
-  run, against 478 to 651 s for the same decks at commit 0b47209 and 400 s aimed at (see
-  the run cost note).
+  detector in the logic, and 322 s at commit 4eb72cf, over the 300 s aimed at. The trim
+  runs cost 238 to 340 s in the run at 1f6ee1a, against 478 to 651 s for the same decks
+  at commit 0b47209 and 400 s aimed at (see the run cost note).
